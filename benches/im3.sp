@@ -1,0 +1,74 @@
+* im3: two-tone intermodulation at the 4 MHz setting
+* ==========================================================================
+*  im3.sp  --  IM3 of two 100 mV tones at 10 and 11 MHz
+* ==========================================================================
+.param iref=70u
+.options reltol=1e-4
+
+.include ../spice/gm_lin_n.spice
+.include ../spice/gm_lin_p.spice
+.include ../spice/hpf.spice
+
+* supplies
+vdd     vdd  0 {vdd}
+vddl    vddl 0 {vdd}
+vddr    vddr 0 {vdd}
+
+* controls, awake
+vpd     pd   0 0
+vhold   hold 0 0
+
+* reference current from a bench pfet mirror
+iset    pg 0 {iref}
+xpd     pg    pg vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xpo     iref  pg vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xpol    irefl pg vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+
+* source
+* Two 100 mV-peak tones in series behind 50 ohm.
+vtone1  src1 0    dc 0.9 ac 1 sin(0 0.1 10e6)
+vtone2  src  src1 dc 0 sin(0 0.1 11e6)
+rsrc    src  in 50
+
+* device under test and the next section as its load
+xdut    in out iref pd hold vdd 0 hpf
+xload   out outl irefl pd hold vddl 0 hpf
+cl      outl 0 0.5p
+
+.control
+set num_threads=1
+
+* cutoff search, 4 MHz
+set lo = 1e-6
+set hi = 400e-6
+repeat 18
+  let mid = sqrt($lo * $hi)
+  set mid = "$&mid"
+  alterparam iref = $mid
+  reset
+  ac dec 40 1e4 3e7
+  let gain = vdb(out)
+  let pk = 0
+  let fc = 0
+  meas ac pk max gain
+  meas ac fc when gain=pk-1 cross=1
+  if fc < 4e6
+    set lo = $mid
+  else
+    set hi = $mid
+  end
+  destroy all
+end
+let best = sqrt($lo * $hi)
+set best = "$&best"
+alterparam iref = $best
+reset
+let iref_ua = $best * 1e6
+print iref_ua
+
+* two tones, 2 us to settle and a 2 us window
+tran 0.5n 4u 0 0.5n
+linearize v(out)
+wrdata im3.txt v(out)
+.endc
+.end

@@ -1,0 +1,142 @@
+* im3_plain: IM3 with and without the cancelling path, each tuned to 4 MHz
+* ==========================================================================
+*  im3_plain.sp  --  IM3 improvement over the plain filter
+* ==========================================================================
+.param iref_lin=70u iref_plain=25u iref_load=70u
+.options reltol=1e-4
+
+.include ../spice/gm_lin_n.spice
+.include ../spice/gm_lin_p.spice
+.include ../spice/hpf.spice
+
+* comparison filter
+* The same section with every aux input at signal ground, so each
+* transconductor is two plain units driven through the -1 amplifier.
+.subckt hpf_plain in out iref pd hold vdd vss
+xbias   iref nb nbf pd vdd vddi vss bias
+xvm     vm vddi vss vm_replica
+xc1     in x  sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
+xc2     y vss sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1
+xbufa   x ba ba nbf vdd vss buf
+xbufb   y bb bb nbf vdd vss buf
+xbufc   x bc bc nbf vdd vss buf
+xga     ba vm vm y nb vdd vddi vss gm_lin_n
+xgb     bb vm vm x nb vdd vddi vss gm_lin_p
+xgc     bc vm vm x nb vdd vddi vss gm_lin_n
+xhold   x y vm hold vdd vss hold_sw
+xout    x out nbf vdd vss out_sf
+cwx     x vss 10f
+cwy     y vss 10f
+.ends hpf_plain
+
+* supplies
+vdd     vdd  0 {vdd}
+vddl    vddl 0 {vdd}
+vddr    vddr 0 {vdd}
+
+* controls, awake
+vpd     pd   0 0
+vhold   hold 0 0
+
+* reference currents from bench pfet mirrors
+* The load sections stay at the linearized filter's 4 MHz setting.
+isetlin pgl 0 {iref_lin}
+xpdlin  pgl   pgl vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xpolin  ireflin pgl vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+isetpl  pgp 0 {iref_plain}
+xpdpl   pgp   pgp vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xpopl   irefpl pgp vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+isetld  pgd 0 {iref_load}
+xpdld   pgd   pgd vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xpold1  irefla pgd vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xpold2  ireflb pgd vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+
+* source
+* Two 100 mV-peak tones in series behind 50 ohm.
+vtone1  src1 0    dc 0.9 ac 1 sin(0 0.1 10e6)
+vtone2  src  src1 dc 0 sin(0 0.1 11e6)
+rsrc    src  in 50
+
+* linearized and plain filters, each with the next section as its load
+xlin    in outa ireflin pd hold vdd 0 hpf
+xloada  outa outla irefla pd hold vddl 0 hpf
+cla     outla 0 0.5p
+xplain  in outb irefpl pd hold vdd 0 hpf_plain
+xloadb  outb outlb ireflb pd hold vddl 0 hpf
+clb     outlb 0 0.5p
+
+.control
+set num_threads=1
+
+* linearized filter: cutoff search, 4 MHz
+set lo = 1e-6
+set hi = 400e-6
+repeat 18
+  let mid = sqrt($lo * $hi)
+  set mid = "$&mid"
+  alterparam iref_lin = $mid
+  alterparam iref_load = $mid
+  reset
+  ac dec 40 1e4 3e7
+  let gain = vdb(outa)
+  let pk = 0
+  let fc = 0
+  meas ac pk max gain
+  meas ac fc when gain=pk-1 cross=1
+  if fc < 4e6
+    set lo = $mid
+  else
+    set hi = $mid
+  end
+  destroy all
+end
+let best = sqrt($lo * $hi)
+set best = "$&best"
+alterparam iref_lin = $best
+alterparam iref_load = $best
+reset
+let iref_linearized_ua = $best * 1e6
+print iref_linearized_ua
+
+* two tones, 2 us to settle and a 2 us window
+tran 0.5n 4u 0 0.5n
+linearize v(outa)
+wrdata im3_lin.txt v(outa)
+destroy all
+
+* plain filter: cutoff search, 4 MHz
+set lo = 1e-6
+set hi = 400e-6
+repeat 18
+  let mid = sqrt($lo * $hi)
+  set mid = "$&mid"
+  alterparam iref_plain = $mid
+  reset
+  ac dec 40 1e4 3e7
+  let gain = vdb(outb)
+  let pk = 0
+  let fc = 0
+  meas ac pk max gain
+  meas ac fc when gain=pk-1 cross=1
+  if fc < 4e6
+    set lo = $mid
+  else
+    set hi = $mid
+  end
+  destroy all
+end
+let best = sqrt($lo * $hi)
+set best = "$&best"
+alterparam iref_plain = $best
+reset
+let iref_plain_ua = $best * 1e6
+print iref_plain_ua
+
+* two tones, 2 us to settle and a 2 us window
+tran 0.5n 4u 0 0.5n
+linearize v(outb)
+wrdata im3_plain.txt v(outb)
+destroy all
+
+.endc
+.end

@@ -1,0 +1,56 @@
+* pd: supply current in power-down, clock running, 4 MHz reference applied
+* ==========================================================================
+*  pd.sp  --  power-down current from a transient
+* ==========================================================================
+* Run through benches/tuned.py, which sets iref_high for the 4 MHz cutoff.
+
+.include ../spice/gm_lin_n.spice
+.include ../spice/gm_lin_p.spice
+.include ../spice/hpf.spice
+.include seq_drive.spice
+
+* supplies
+* VDD carries the filter, the sequencer's drivers and the reference current.
+vdd     vdd  0 {vdd}
+vddl    vddl 0 {vdd}
+vddr    vddr 0 {vdd}
+
+* sequencer, held in power-down with its 10 MHz clock running
+vclk    clksrc  0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+rclk    clksrc  clk 100
+cclk    clk     0 10f
+vrst    rstsrc  0 pwl(0 0 200n 0 201n {vdd})
+rrst    rstsrc  rst_n 100
+crst    rst_n   0 10f
+vwake   wakesrc 0 dc 0
+rwake   wakesrc wake 100
+cwake   wake    0 10f
+xseq    clk rst_n wake pd hold ready vdd 0 seq_drive
+
+* reference current, 4 MHz setting, from a bench pfet mirror
+* In power-down the series switch opens and the mirror output collapses.
+iset    pg 0 {iref_high}
+xpd     pg    pg vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xpo     iref  pg vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xpol    irefl pg vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+
+* source behind 50 ohm, quiet
+vsrc    src 0 dc 0.9
+rsrc    src in 50
+
+* filter, and the next section awake on its own supply
+xdut    in out iref pd hold vdd 0 hpf
+vpdl    pdl   0 0
+vholdl  holdl 0 0
+xload   out outl irefl pdl holdl vddl 0 hpf
+cl      outl 0 0.5p
+
+.control
+set num_threads=1
+tran 1n 10u 0 5n
+meas tran pd_avg avg i(vdd) from=8u to=10u
+meas tran pd_level find v(pd) at=9u
+let pd_current_ua = -pd_avg * 1e6
+print pd_current_ua
+.endc
+.end

@@ -1,0 +1,74 @@
+* power: supply power at the 4 MHz setting, reference current included
+* ==========================================================================
+*  power.sp  --  idle supply power from a transient
+* ==========================================================================
+.param iref=70u
+
+.include ../spice/gm_lin_n.spice
+.include ../spice/gm_lin_p.spice
+.include ../spice/hpf.spice
+
+* supplies
+vdd     vdd  0 {vdd}
+vddl    vddl 0 {vdd}
+vddr    vddr 0 {vdd}
+
+* controls, awake
+vpd     pd   0 0
+vhold   hold 0 0
+
+* reference current from a bench pfet mirror
+* The mirror output draws IREF from VDD, so VDD carries it with the filter.
+iset    pg 0 {iref}
+xpd     pg    pg vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xpo     iref  pg vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xpol    irefl pg vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+
+* source, quiet
+vsrc    src 0 dc 0.9 ac 1
+rsrc    src in 50
+
+* device under test and the next section as its load
+xdut    in out iref pd hold vdd 0 hpf
+xload   out outl irefl pd hold vddl 0 hpf
+cl      outl 0 0.5p
+
+.control
+set num_threads=1
+
+* cutoff search, 4 MHz
+set lo = 1e-6
+set hi = 400e-6
+repeat 18
+  let mid = sqrt($lo * $hi)
+  set mid = "$&mid"
+  alterparam iref = $mid
+  reset
+  ac dec 40 1e4 3e7
+  let gain = vdb(out)
+  let pk = 0
+  let fc = 0
+  meas ac pk max gain
+  meas ac fc when gain=pk-1 cross=1
+  if fc < 4e6
+    set lo = $mid
+  else
+    set hi = $mid
+  end
+  destroy all
+end
+let best = sqrt($lo * $hi)
+set best = "$&best"
+alterparam iref = $best
+reset
+let iref_ua = $best * 1e6
+print iref_ua
+
+* idle current, averaged after 1 us
+tran 1n 2u 0 1n
+let supply = -i(vdd) * v(vdd)
+meas tran supply_avg avg supply from=1u to=2u
+let power_mw = supply_avg * 1e3
+print power_mw
+.endc
+.end

@@ -1,0 +1,45 @@
+* ratio: gain ratio of the two amplifiers at the pair gates
+* ==========================================================================
+*  ratio.sp  --  tap gain ratio inside one gm_lin
+* ==========================================================================
+.param iref=75u
+
+.include ../spice/gm_lin_n.spice
+
+* supplies
+vdd     vdd  0 {vdd}
+vddr    vddr 0 {vdd}
+
+* reference current, 4 MHz setting
+iset    pg 0 {iref}
+xpd     pg   pg vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xpo     iref pg vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+
+* bias and signal ground, awake
+vpd     pd 0 0
+xbias   iref nb nbf pd vdd vddi 0 bias
+xvm     vm vddi 0 vm_replica
+
+* drive
+* The tone rides on VM and reaches gm_lin through its buffer, as from X.
+vin     inp vm dc 0 ac 1
+xbuf    inp bo bo nbf vdd 0 buf
+
+* transconductor, output held at signal ground
+vout    out vm dc 0
+xgm     bo bo vm out nb vdd vddi 0 gm_lin_n
+
+.control
+set num_threads=1
+ac dec 20 1e5 1e8
+let ratio = v(xgm.tapc) / v(xgm.tap1)
+let ratio_mag = mag(ratio)
+let ratio_phase = 180 / pi * ph(ratio)
+meas ac r1 find ratio_mag at=1e6
+meas ac phase_11 find ratio_phase at=11e6
+let ratio_err_pct = (r1 / 1.25992105 - 1) * 100
+let phase_diff_deg = phase_11
+print ratio_err_pct
+print phase_diff_deg
+.endc
+.end

@@ -1,0 +1,228 @@
+* stability: loop gain of the inverter amplifiers and buffers by double injection
+* ==========================================================================
+*  stability.sp  --  phase margin of every feedback amplifier
+* ==========================================================================
+.param iref=75u
+
+.include ../spice/gm_lin_n.spice
+.include ../spice/gm_lin_p.spice
+.include ../spice/hpf.spice
+
+* --------------------------------------------------------------------------
+*  Transconductors with the amplifier loops open
+* --------------------------------------------------------------------------
+* The same devices as gm_lin_n and gm_lin_p, with SUM and GATE of each
+* amplifier brought out so that the bench can break the loop between them.
+.subckt gm_lin_n_open in aux ref out nb vdd vddi vss ncas sum1 gate1 sumc gatec
+xamp1   in  sum1 gate1 amp1 tap1 vddi vss inv_amp_1
+xampc   aux sumc gatec ampc tapc vddi vss inv_amp_c
+xu1     tap1 ref  out nb vdd vss ncas unit_gm
+xu2     tap1 ref  out nb vdd vss ncas unit_gm
+xu3     ref  tapc out nb vdd vss ncas unit_gm
+xdum    ref tapc ref ref sky130_fd_pr__nfet_01v8_lvt L=0.5 W=12 nf=2
++       ad=1.74 as=3.48 pd=12.58 ps=25.16
+.ends gm_lin_n_open
+
+.subckt gm_lin_p_open in aux ref out nb vdd vddi vss ncas sum1 gate1 sumc gatec
+xamp1   in  sum1 gate1 amp1 tap1 vddi vss inv_amp_1
+xampc   aux sumc gatec ampc tapc vddi vss inv_amp_c
+xu1     ref  tap1 out nb vdd vss ncas unit_gm
+xu2     ref  tap1 out nb vdd vss ncas unit_gm
+xu3     tapc ref  out nb vdd vss ncas unit_gm
+xdum    ref tapc ref ref sky130_fd_pr__nfet_01v8_lvt L=0.5 W=12 nf=2
++       ad=1.74 as=3.48 pd=12.58 ps=25.16
+.ends gm_lin_p_open
+
+* --------------------------------------------------------------------------
+*  Fixture
+* --------------------------------------------------------------------------
+* supplies
+* The load section has its own supply so that VDD carries only the DUT.
+vdd     vdd  0 {vdd}
+vddl    vddl 0 {vdd}
+
+* controls
+vpd     pd   0 0
+vhold   hold 0 0
+
+* reference current
+* 75 uA sets 4 MHz. The control block repeats every loop at 11 uA (1 MHz).
+iset    pg 0 {iref}
+xpd     pg    pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xpo     iref  pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xpol    irefl pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+
+* source
+* The previous stage drives IN through 50 ohm.
+vsrc    src 0 dc 0.9
+rsrc    src in 50
+
+* --------------------------------------------------------------------------
+*  Device under test
+* --------------------------------------------------------------------------
+* The filter of hpf.spice at top level, with every amplifier and buffer
+* loop opened, so each one sees the loads and bias of the real section.
+
+* bias and signal ground
+xbias   iref nb nbf pd vdd vddi 0 bias
+xvm     vm vddi 0 vm_replica
+xcas    ncas vm nb vdd 0 cas_bias
+
+* integrating capacitors
+xc1     in x  sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
+xc2     y  0  sky130_fd_pr__cap_mim_m3_1 W=60 L=60 MF=1
+
+* buffers
+xbufa   x ba_fb ba nbf vdd 0 buf
+xbufb   y bb_fb bb nbf vdd 0 buf
+xbufc   x bc_fb bc nbf vdd 0 buf
+
+* transconductors
+xga     ba ba vm y nb vdd vddi 0 ncas ga1_sum ga1_gate gac_sum gac_gate gm_lin_n_open
+xgb     bb bb vm x nb vdd vddi 0 ncas gb1_sum gb1_gate gbc_sum gbc_gate gm_lin_p_open
+xgc     bc bc vm x nb vdd vddi 0 ncas gc1_sum gc1_gate gcc_sum gcc_gate gm_lin_n_open
+
+* hold and output
+xhold   x y vm hold vdd 0 hold_sw
+xout    x out nbf vdd 0 os_sense os_gate out_sf
+
+* estimated wire loads
+cwx     x 0 10f
+cwy     y 0 10f
+
+* load
+xload   out outl irefl pd hold vddl 0 hpf
+cl      outl 0 0.5p
+
+* --------------------------------------------------------------------------
+*  Loop breaks
+* --------------------------------------------------------------------------
+* Each break holds a series voltage source from the return side to the
+* forward side and a shunt current source into the return side, both at
+* zero until the control block drives one of them.
+vi_ga1  ga1_gate ga1_sum dc 0 ac 0
+ii_ga1  0 ga1_sum dc 0 ac 0
+vi_gac  gac_gate gac_sum dc 0 ac 0
+ii_gac  0 gac_sum dc 0 ac 0
+vi_gb1  gb1_gate gb1_sum dc 0 ac 0
+ii_gb1  0 gb1_sum dc 0 ac 0
+vi_gbc  gbc_gate gbc_sum dc 0 ac 0
+ii_gbc  0 gbc_sum dc 0 ac 0
+vi_gc1  gc1_gate gc1_sum dc 0 ac 0
+ii_gc1  0 gc1_sum dc 0 ac 0
+vi_gcc  gcc_gate gcc_sum dc 0 ac 0
+ii_gcc  0 gcc_sum dc 0 ac 0
+
+vi_ba   ba_fb ba dc 0 ac 0
+ii_ba   0 ba dc 0 ac 0
+vi_bb   bb_fb bb dc 0 ac 0
+ii_bb   0 bb dc 0 ac 0
+vi_bc   bc_fb bc dc 0 ac 0
+ii_bc   0 bc dc 0 ac 0
+
+vi_os   os_gate os_sense dc 0 ac 0
+ii_os   0 os_sense dc 0 ac 0
+
+.control
+set num_threads=1
+
+* Loop k is opened between forward node fwds[k] and return node rets[k].
+* Kinds: 1 inv_amp_1, 2 inv_amp_c, 3 buf, 4 out_sf.
+set loops = ( ga1 gac gb1 gbc gc1 gcc ba bb bc os )
+set fwds  = ( ga1_gate gac_gate gb1_gate gbc_gate gc1_gate gcc_gate ba_fb bb_fb bc_fb os_gate )
+set rets  = ( ga1_sum gac_sum gb1_sum gbc_sum gc1_sum gcc_sum ba bb bc os_sense )
+set kinds = ( 1 2 1 2 1 2 3 3 3 4 )
+let pm_least = vector(4) * 0 + 1000
+let ugf_least = vector(4) * 0
+
+foreach setting 75u 11u
+  alterparam iref = $setting
+  reset
+
+  let index = 0
+  repeat 10
+    let index = index + 1
+    set index = "$&index"
+    set loop = $loops[$index]
+    set fwd = $fwds[$index]
+    set ret = $rets[$index]
+    set kind = $kinds[$index]
+
+    * voltage injection
+    alter vi_$loop ac = 1
+    alter ii_$loop ac = 0
+    ac dec 20 1e5 1e10
+    let tv = -v($ret) / v($fwd)
+    set first = $curplot
+
+    * current injection
+    alter vi_$loop ac = 0
+    alter ii_$loop ac = 1
+    ac dec 20 1e5 1e10
+    alter ii_$loop ac = 0
+    let iforward = -i(vi_$loop)
+    let ti = (1 - iforward) / iforward
+    let tv = {$first}.tv
+
+    * loop gain and margin at the last unity crossing
+    * The section's own loops pass through every break and set the
+    * loop gain below about 30 MHz, so the margin is taken at the last
+    * crossing and the phase is read wrapped to +-180 degrees.
+    let loopgain = (tv * ti - 1) / (tv + ti + 2)
+    let gain_db = db(loopgain)
+    let phase_deg = ph(loopgain) * 180 / pi
+    let phase_step = cph(loopgain) * 180 / pi
+    let above = gain_db gt 0
+    let position = vector(length(gain_db))
+    let last = vecmax(above * position)
+    set last = "$&last"
+    let pm = 0
+    let ugf_mhz = 0
+    if vecmax(above) > 0 and $last < length(gain_db) - 1
+      let next = $last + 1
+      set next = "$&next"
+      let fraction = gain_db[$last] / (gain_db[$last] - gain_db[$next])
+      let ugf_mhz = frequency[$last] * (frequency[$next] / frequency[$last]) ^ fraction / 1e6
+      let phase_ugf = phase_deg[$last] + fraction * (phase_step[$next] - phase_step[$last])
+      if phase_ugf > 180
+        let phase_ugf = phase_ugf - 360
+      end
+      if phase_ugf < -180
+        let phase_ugf = phase_ugf + 360
+      end
+      let pm = 180 - abs(phase_ugf)
+    end
+    set pm_now = "$&pm"
+    set ugf_now = "$&ugf_mhz"
+    echo "loop $loop, iref $setting: margin $pm_now deg at $ugf_now MHz"
+
+    setplot const
+    if $pm_now < pm_least[$kind - 1]
+      let pm_least[$kind - 1] = $pm_now
+      let ugf_least[$kind - 1] = $ugf_now
+    end
+    destroy all
+  end
+end
+
+* figures
+let pm_inv_amp_1_deg = pm_least[0]
+let pm_inv_amp_c_deg = pm_least[1]
+let pm_buf_deg = pm_least[2]
+let pm_out_sf_deg = pm_least[3]
+let pm_min_deg = vecmin(pm_least)
+let ugf_inv_amp_1_mhz = ugf_least[0]
+let ugf_inv_amp_c_mhz = ugf_least[1]
+let ugf_buf_mhz = ugf_least[2]
+let ugf_out_sf_mhz = ugf_least[3]
+print pm_inv_amp_1_deg
+print ugf_inv_amp_1_mhz
+print pm_inv_amp_c_deg
+print ugf_inv_amp_c_mhz
+print pm_buf_deg
+print ugf_buf_mhz
+print pm_out_sf_deg
+print ugf_out_sf_mhz
+print pm_min_deg
+.endc
+.end

@@ -1,0 +1,63 @@
+* wakeup: sequencer wake-up to 1% of final passband gain, both settings
+* ==========================================================================
+*  wakeup.sp  --  wake-up time at the 1 and 4 MHz settings
+* ==========================================================================
+* Run through benches/tuned.py, which sets iref_low and iref_high. One
+* sequencer wakes a filter at each setting, because d_cosim runs once.
+
+.include ../spice/gm_lin_n.spice
+.include ../spice/gm_lin_p.spice
+.include ../spice/hpf.spice
+.include seq_drive.spice
+
+* supplies
+vdd     vdd  0 {vdd}
+vddl    vddl 0 {vdd}
+vddr    vddr 0 {vdd}
+
+* sequencer: reset released at 0.2 us, WAKE at 0.5 us, 10 MHz clock
+vclk    clksrc  0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+rclk    clksrc  clk 100
+cclk    clk     0 10f
+vrst    rstsrc  0 pwl(0 0 200n 0 201n {vdd})
+rrst    rstsrc  rst_n 100
+crst    rst_n   0 10f
+vwake   wakesrc 0 pwl(0 0 500n 0 501n {vdd})
+rwake   wakesrc wake 100
+cwake   wake    0 10f
+xseq    clk rst_n wake pd hold ready vdd 0 seq_drive
+
+* reference currents from bench pfet mirrors
+isetlo  pgl 0 {iref_low}
+xpdlo   pgl    pgl vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xpolo   ireflo pgl vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xpllo   irefll pgl vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+isethi  pgh 0 {iref_high}
+xpdhi   pgh    pgh vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xpohi   irefhi pgh vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xplhi   irefhl pgh vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+
+* probe tone, 50 mV at 10 MHz behind 50 ohm
+vsrc    src 0 dc 0.9 sin(0.9 0.05 10e6)
+rsrc    src in 50
+
+* filters at both settings, each with the next section awake as its load
+vpdl    pdl   0 0
+vholdl  holdl 0 0
+xlo     in outlo ireflo pd hold vdd 0 hpf
+xloadlo outlo outllo irefll pdl holdl vddl 0 hpf
+cllo    outllo 0 0.5p
+xhi     in outhi irefhi pd hold vdd 0 hpf
+xloadhi outhi outlhi irefhl pdl holdl vddl 0 hpf
+clhi    outlhi 0 0.5p
+
+.control
+set num_threads=1
+tran 0.5n 8u 0 0.5n
+linearize v(outlo) v(outhi) v(wake) v(hold)
+wrdata wake_out_low.txt v(outlo)
+wrdata wake_out_high.txt v(outhi)
+wrdata wake_wake.txt v(wake)
+wrdata wake_hold.txt v(hold)
+.endc
+.end

@@ -1,0 +1,38 @@
+* ==========================================================================
+*  hpf.spice  --  second-order Chebyshev gm-C high-pass section
+* ==========================================================================
+* H(s) = s^2 C1 C2 / (s^2 C1 C2 + s C2 Gc + Ga Gb), with X and Y separate.
+* C2/C1 is set well below 1/Q^2 = 1.093, because the units' output
+* conductance loads both nodes and takes about 30% off Q.
+
+.subckt hpf in out iref pd hold vdd vss
+
+* bias and signal ground
+xbias   iref nb nbf pd vdd vddi vss bias
+xvm     vm vddi vss vm_replica
+xcas    ncas vm nb vdd vss cas_bias
+
+* integrating capacitors
+xc1     in x  sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
+xc2     y vss sky130_fd_pr__cap_mim_m3_1 W=60 L=60 MF=1
+
+* buffers
+xbufa   x ba ba nbf vdd vss buf
+xbufb   y bb bb nbf vdd vss buf
+xbufc   x bc bc nbf vdd vss buf
+
+* transconductors
+* Ga: X to Y, inverting. Gb: Y to X. Gc: X to X, the damping.
+xga     ba ba vm y nb vdd vddi vss ncas gm_lin_n
+xgb     bb bb vm x nb vdd vddi vss ncas gm_lin_p
+xgc     bc bc vm x nb vdd vddi vss ncas gm_lin_n
+
+* hold and output
+xhold   x y vm hold vdd vss hold_sw
+xout    x out nbf vdd vss osense osense out_sf
+
+* estimated wire loads
+cwx     x vss 10f
+cwy     y vss 10f
+
+.ends hpf

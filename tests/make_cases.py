@@ -1,0 +1,174 @@
+# ==========================================================================
+#  make_cases.py  --  synthetic ngspice records for the measurement tests
+# ==========================================================================
+import cmath
+import math
+import os
+import random
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+# --------------------------------------------------------------------------
+#  Two-tone transient records
+# --------------------------------------------------------------------------
+F1     = 10e6
+F2     = 11e6
+WINDOW = 2e-6
+SETTLE = 0.25e-6
+STEP   = 5e-9
+TONE   = 0.1        # V peak
+VM     = 0.97       # V, output common mode
+NOISE  = 10e-6      # V rms
+
+# Plain Python arithmetic keeps the records identical wherever they are made.
+
+
+def row(scale, value):
+    # ngspice wrdata layout with numdgt=10
+    return f"{scale: .10e} {value: .10e} \n"
+
+
+def two_tone(seed, lower_dbc, upper_dbc, tone_f1=TONE, tone_f2=TONE, jitter=0.0):
+    generator = random.Random(seed)
+    carrier = min(tone_f1, tone_f2)
+
+    def level(dbc):
+        return carrier * 10 ** (dbc / 20)
+
+    # spurs sit next to the products, so a wrong bin reads a wrong level
+    components = [
+        (F1,              tone_f1),
+        (F2,              tone_f2),
+        (2 * F1 - F2,     level(lower_dbc)),
+        (2 * F2 - F1,     level(upper_dbc)),
+        (3 * F1 - 2 * F2, level(lower_dbc - 12)),
+        (3 * F2 - 2 * F1, level(upper_dbc - 15)),
+        (F2 - F1,         level(-50)),
+        (2 * F1,          level(-45)),
+        (F1 + F2,         level(-42)),
+        (2 * F2,          level(-48)),
+    ]
+    phases = [generator.uniform(0, 2 * math.pi) for _ in components]
+
+    lines = []
+    for k in range(round((SETTLE + WINDOW) / STEP) + 1):
+        time = (k + jitter * math.sin(k)) * STEP
+        value = VM + 0.2 * math.exp(-time / 20e-9) + generator.gauss(0, NOISE)
+        for (frequency, amplitude), phase in zip(components, phases):
+            value += amplitude * math.sin(2 * math.pi * frequency * time + phase)
+        lines.append(row(time, value))
+    return lines
+
+
+# --------------------------------------------------------------------------
+#  AC responses
+# --------------------------------------------------------------------------
+SWEEP = [1e5 * 10 ** (k / 40) for k in range(121)]   # ac dec 40 100k 100meg
+
+
+def ideal_db(freq, fc):
+    # prototype s^2 + 1.0977 s + 1.1025 with s -> wc/s, unity at high frequency
+    s = 1j * freq / fc
+    return 20 * math.log10(abs(1.1025 * s**2 / (1.1025 * s**2 + 1.0977 * s + 1)))
+
+
+def response(fc, offset_db=0.0, top=math.inf):
+    return [row(freq, ideal_db(freq, fc) + offset_db) for freq in SWEEP if freq <= top]
+
+
+# --------------------------------------------------------------------------
+#  Broken records
+# --------------------------------------------------------------------------
+def garbled():
+    lines = two_tone(1, -30, -30)[:20]
+    lines[7] = lines[7][:19] + "garbage \n"
+    return lines
+
+
+def one_column():
+    return [f"{line.split()[0]} \n" for line in two_tone(1, -30, -30)[:20]]
+
+
+def complex_vector():
+    # wrdata v(out) after .ac writes real and imaginary parts
+    lines = []
+    for freq in SWEEP[:20]:
+        s = 1j * freq / 4e6
+        gain = s**2 / (s**2 + 1.0977 / 1.1025 * s + 1 / 1.1025)
+        lines.append(f"{freq: .10e} {gain.real: .10e} {gain.imag: .10e} \n")
+    return lines
+
+
+# --------------------------------------------------------------------------
+#  Wake-up and rejection records
+# --------------------------------------------------------------------------
+PROBE      = 10e6
+WAKE_AT    = 0.5e-6
+RELEASE_AT = 2.2e-6
+SLOW_STEP  = 5e-9
+
+
+def wake_output(tau, leak=0.01, length=8e-6, amplitude=0.1):
+    # held at leak x amplitude until RELEASE_AT, then 1 - exp(-t/tau)
+    rows = []
+    for i in range(int(round(length / SLOW_STEP)) + 1):
+        t = i * SLOW_STEP
+        if t < RELEASE_AT:
+            level = leak * amplitude if t >= WAKE_AT else 0.0
+        else:
+            level = amplitude * (1 - (1 - leak) * math.exp(-(t - RELEASE_AT) / tau))
+        rows.append(row(t, VM + level * math.sin(2 * math.pi * PROBE * t)))
+    return rows
+
+
+def control(at, rising, length=8e-6, vdd=1.8):
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    return [row(0, low), row(at, low), row(at + 1e-9, high), row(length, high)]
+
+
+def two_band(band, leak, length=6e-6):
+    rows = []
+    for i in range(int(round(length / SLOW_STEP)) + 1):
+        t = i * SLOW_STEP
+        rows.append(row(t, 0.9 + band * math.sin(2 * math.pi * 10e6 * t)
+                        + leak * math.sin(2 * math.pi * 0.4e6 * t + 0.3)))
+    return rows
+
+
+CASE_LIST = {
+    "im3_m30.txt":          lambda: two_tone(1, -30, -30),
+    "im3_m60.txt":          lambda: two_tone(2, -60, -60),
+    "im3_m40.txt":          lambda: two_tone(3, -40, -40),
+    "im3_lower_worse.txt":  lambda: two_tone(4, -40, -50),
+    "im3_upper_worse.txt":  lambda: two_tone(5, -50, -40),
+    "im3_weak_f1.txt":      lambda: two_tone(6, -40, -40, tone_f1=TONE / 2),
+    "im3_weak_f2.txt":      lambda: two_tone(7, -40, -40, tone_f2=TONE / 2),
+    "im3_jitter.txt":       lambda: two_tone(8, -40, -40, jitter=0.2),
+    "resp_4mhz.txt":        lambda: response(4e6),
+    "resp_1mhz.txt":        lambda: response(1e6),
+    "resp_4p2mhz.txt":      lambda: response(4.2e6),
+    "resp_4mhz_low.txt":    lambda: response(4e6, offset_db=-0.3),
+    "resp_short.txt":       lambda: response(4e6, top=8e6),
+    "garbled.txt":          garbled,
+    "one_column.txt":       one_column,
+    "complex.txt":          complex_vector,
+    "empty.txt":            list,
+    "wake_out_fast.txt":    lambda: wake_output(0.3e-6),
+    "wake_out_slow.txt":    lambda: wake_output(0.6e-6),
+    "wake_wake.txt":        lambda: control(WAKE_AT, rising=True),
+    "wake_hold.txt":        lambda: control(RELEASE_AT, rising=False),
+    "reject_source.txt":    lambda: two_band(0.1, 0.1),
+    "reject_output.txt":    lambda: two_band(0.112, 0.001),
+}
+
+
+def write_cases(folder):
+    os.makedirs(folder, exist_ok=True)
+    for name, make in CASE_LIST.items():
+        with open(os.path.join(folder, name), "w", newline="\n") as file:
+            file.writelines(make())
+    return list(CASE_LIST)
+
+
+if __name__ == "__main__":
+    write_cases(CASES)

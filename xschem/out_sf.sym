@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -50 80 -50 {}
+L 4 -80 50 80 50 {}
+L 4 -80 -50 -80 50 {}
+L 4 80 -50 80 50 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=in dir=in}
+L 4 -100 -30 -80 -30 {}
+T {in} -75 -36 0 0 0.2 0.2 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=out dir=out}
+L 4 80 -30 100 -30 {}
+T {out} 75 -36 0 1 0.2 0.2 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=nbf dir=in}
+L 4 -100 -10 -80 -10 {}
+T {nbf} -75 -16 0 0 0.2 0.2 {}
+B 5 97.5 7.5 102.5 12.5 {name=vdd dir=inout}
+L 4 80 10 100 10 {}
+T {vdd} 75 4 0 1 0.2 0.2 {}
+B 5 97.5 27.5 102.5 32.5 {name=vss dir=inout}
+L 4 80 30 100 30 {}
+T {vss} 75 24 0 1 0.2 0.2 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=sense dir=out}
+L 4 80 -10 100 -10 {}
+T {sense} 75 -16 0 1 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=gate dir=in}
+L 4 -100 10 -80 10 {}
+T {gate} -75 4 0 0 0.2 0.2 {}
+T {@symname} -40 -70 0 0 0.25 0.25 {}
+T {@name} -40 55 0 0 0.2 0.2 {}

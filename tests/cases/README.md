@@ -1,0 +1,43 @@
+# Measurement test records
+
+The records in this folder are made by tests/make_cases.py (run `python3 tests/make_cases.py` from the project root) and read by the measurement tests, which also check that the script still writes them byte for byte. Each follows the layout of ngspice `wrdata` with `numdgt=10`: one row for each point, the scale and then the value, with no header. ngspice writes no comment lines, and the readers reject any line that it would not write, so the records carry no note of their origin.
+
+## 1. Two-tone records
+
+Every two-tone record holds tones at 10 and 11 MHz on a 0.97 V common mode, sampled every 5 ns for 2.25 us. A start-up transient fills the first 0.25 us, which lies outside the 2 us window. The records also carry 10 uV rms of seeded noise and spurs at 1, 8, 13, 20, 21 and 22 MHz, so that a wrong bin reads a wrong level. Their contents are listed below.
+
+| File                | Tones (V peak) | 2f1-f2 (dBc) | 2f2-f1 (dBc) |
+|---------------------|----------------|--------------|--------------|
+| im3_m30.txt         | 0.1, 0.1       | -30          | -30          |
+| im3_m40.txt         | 0.1, 0.1       | -40          | -40          |
+| im3_m60.txt         | 0.1, 0.1       | -60          | -60          |
+| im3_lower_worse.txt | 0.1, 0.1       | -40          | -50          |
+| im3_upper_worse.txt | 0.1, 0.1       | -50          | -40          |
+| im3_weak_f1.txt     | 0.05, 0.1      | -40          | -40          |
+| im3_weak_f2.txt     | 0.1, 0.05      | -40          | -40          |
+| im3_jitter.txt      | 0.1, 0.1       | -40          | -40          |
+
+The products are given against the smaller tone. The time step of im3_jitter.txt varies by 20%, as in a record written without `linearize`.
+
+## 2. Responses
+
+The responses are the ideal high-pass in dB on the grid of `ac dec 40 100k 100meg`, as listed below.
+
+| File              | Cutoff (MHz) | Offset (dB) | Sweep             |
+|-------------------|--------------|-------------|-------------------|
+| resp_1mhz.txt     | 1            | 0           | 0.1 to 100 MHz    |
+| resp_4mhz.txt     | 4            | 0           | 0.1 to 100 MHz    |
+| resp_4p2mhz.txt   | 4.2          | 0           | 0.1 to 100 MHz    |
+| resp_4mhz_low.txt | 4            | -0.3        | 0.1 to 100 MHz    |
+| resp_short.txt    | 4            | 0           | 0.1 to 7.9 MHz    |
+
+## 3. Broken records
+
+The following records must be rejected by both readers.
+
+| File           | Fault                                                    |
+|----------------|----------------------------------------------------------|
+| empty.txt      | no rows                                                  |
+| garbled.txt    | text in the value column of row 8                        |
+| one_column.txt | the time column alone                                    |
+| complex.txt    | real and imaginary columns, as `wrdata v(out)` after .ac |
