@@ -13,20 +13,35 @@
 * The same section with every aux input at signal ground, so each
 * transconductor is two plain units driven through the -1 amplifier.
 .subckt hpf_plain in out iref pd hold vdd vss
+
+* bias and signal ground
 xbias   iref nb nbf pd vdd vddi vss bias
 xvm     vm vddi vss vm_replica
+xcas    ncas vm nb vdd vss cas_bias
+
+* integrating capacitors
 xc1     in x  sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-xc2     y vss sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1
+xc2     y vss sky130_fd_pr__cap_mim_m3_1 W=60 L=60 MF=1
+
+* buffers
 xbufa   x ba ba nbf vdd vss buf
 xbufb   y bb bb nbf vdd vss buf
 xbufc   x bc bc nbf vdd vss buf
-xga     ba vm vm y nb vdd vddi vss gm_lin_n
-xgb     bb vm vm x nb vdd vddi vss gm_lin_p
-xgc     bc vm vm x nb vdd vddi vss gm_lin_n
+
+* transconductors
+* Ga: X to Y, inverting. Gb: Y to X. Gc: X to X, the damping.
+xga     ba vm vm y nb vdd vddi vss ncas gm_lin_n
+xgb     bb vm vm x nb vdd vddi vss ncas gm_lin_p
+xgc     bc vm vm x nb vdd vddi vss ncas gm_lin_n
+
+* hold and output
 xhold   x y vm hold vdd vss hold_sw
-xout    x out nbf vdd vss out_sf
+xout    x out nbf vdd vss osense osense out_sf
+
+* estimated wire loads
 cwx     x vss 10f
 cwy     y vss 10f
+
 .ends hpf_plain
 
 * supplies

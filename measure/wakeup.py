@@ -7,6 +7,7 @@ from measure import MeasureError, Parser, figure, read_record, resolve, run
 from measure.spectrum import uniform_step
 
 FINAL_PERIODS = 10   # periods at the end of the record that set the final amplitude
+HOLD_PERIODS  = 5    # periods before the HOLD release that give the feedthrough
 
 
 def edge(time, value, rising):
@@ -44,7 +45,7 @@ def envelope(time, value, tone):
 
 
 def wakeup(output, wake, hold, tone, tolerance):
-    """Time from WAKE rising until the envelope stays within tolerance of final, and HOLD feedthrough."""
+    """Time from WAKE rising until the envelope stays within tolerance of final, and the feedthrough at the end of HOLD."""
     time, value = output
     t_wake = edge(*wake, rising=True)
     t_release = edge(*hold, rising=False)
@@ -58,7 +59,9 @@ def wakeup(output, wake, hold, tone, tolerance):
     if len(outside) and outside[-1] >= len(amplitude) - FINAL_PERIODS:
         raise MeasureError("envelope has not settled by the end of the record")
     settled = ends[outside[-1] + 1] if len(outside) else ends[0]
-    during = amplitude[(ends - 1 / tone >= t_wake) & (ends <= t_release)]
+    # The bias wakes early in HOLD, and its steps are no feedthrough.
+    late = (ends - 1 / tone >= max(t_wake, t_release - HOLD_PERIODS / tone)) & (ends <= t_release)
+    during = amplitude[late]
     if len(during) == 0:
         raise MeasureError("HOLD lasts less than one period of the tone")
     return {"wakeup_s": max(settled, t_release) - t_wake,

@@ -2,8 +2,9 @@
 *  hpf.spice  --  second-order Chebyshev gm-C high-pass section
 * ==========================================================================
 * H(s) = s^2 C1 C2 / (s^2 C1 C2 + s C2 Gc + Ga Gb), with X and Y separate.
-* C2/C1 is set well below 1/Q^2 = 1.093, because the units' output
-* conductance loads both nodes and takes about 30% off Q.
+* C2/C1 is 0.73, not 1/Q^2 = 1.093. The units' output conductance lowers
+* Q and the excess phase of the amplifiers and buffers raises it, and the
+* ratio balances the peak error of the two settings at typical.
 
 .subckt hpf in out iref pd hold vdd vss
 

@@ -51,8 +51,8 @@ C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {L=0.35: 50 nA less leakage in power-down} 240 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Msw
 L=0.15
-W=10
-nf=2
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l10 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {series switch: opens IREF in power-down; 20 mV at 200 uA} 540 45 0 0 0.2 0.2 {}
+T {series switch, opens IREF in power-down; W=40 because its source sits at VGS(Md), and W=10 starved at 53 uA slow and cold} 540 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Md
 L=1
 W=40
