@@ -10,10 +10,9 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation,
 and a second reading added three cases. Each case that held is entered
-below with its severity, the fix and the run that covers it. A run named
-with a corner was made with ``signoff sim signoff/hpf.toml BENCH --corner
-CORNER`` on the schematic netlists; the figures are those of the CI run
-recorded in the README unless the row says otherwise.
+below with its severity, the fix and the run that covers it. Unless a row
+says otherwise, its figures come from ``signoff run signoff/hpf.toml`` on
+the schematic netlists, the run whose table is in the README.
 
 The table lists every case.
 
@@ -32,8 +31,8 @@ The table lists every case.
      - high
      - Strong pfet_01v8_lvt over a weak L = 1 um nfet_01v8 in the
        inverters; pair gates on a tap at half of each feedback string.
-     - tune at slow_cold prints VM and the least tail margin
-       (VM_SC, TAIL_SC); im3 and fc_4mhz at slow_cold.
+     - tune at slow_cold: VM 0.973 V, least tail margin 0.16 V;
+       im3 -56.6 dBc and fc_4mhz 4.002 MHz at slow_cold. Met.
    * - R2
      - Fast and hot at 1.62 V is worse than slow_cold for the pairs.
      - medium
@@ -46,46 +45,50 @@ The table lists every case.
      - high
      - The counter and synchroniser sit behind the kit clock gate,
        enabled by WAKE alone; every flop is cleared in power-down.
-     - pd at fast_hot with CLK running (PD_FH). The routed sequencer
+     - pd at fast_hot with CLK running: 0.54 uA. The routed sequencer
        at transistor level is not in the deck yet (seq_flow pending).
    * - R4
      - Regular hold switches do not conduct when slow and cold.
      - high
      - lvt transmission gates, W = 20 um.
-     - wakeup prints OUT's feedthrough during HOLD (HOLD_TT). It stays
-       near -1.5 dB, set by the impedance of VM at 10 MHz, so HOLD
-       does not hold OUT at signal ground against an in-band tone.
+     - wakeup prints OUT's 10 MHz feedthrough in the last 0.5 us of
+       HOLD: -9 to -4 dB of the final tone over the corners. VM's
+       impedance at 10 MHz sets it, so HOLD keeps the integrators from
+       drifting but does not silence an in-band tone. Open, no limit.
    * - R5
      - The reference current kept flowing in power-down.
      - high
      - Series switch on IREF inside bias, opened by PD; the bench
        reference is a pfet mirror counted on VDD.
-     - pd at fast_hot with the 4 MHz IREF applied (PD_FH).
+     - pd at fast_hot with the 4 MHz IREF applied: 0.54 uA. Met.
    * - R6
      - The response budget was overspent at typical.
      - high
      - Flat loss removed by the bootstrapped follower in out_sf; C2/C1
        pre-compensated at typical for output conductance and excess
        phase.
-     - tune at every corner prints peak and gain errors and the
-       fitted Q (TUNE_TT).
+     - tune: gain errors within 0.39 dB at every corner; peak errors
+       -0.23 and +0.25 dB at tt, missed at slow_cold and fast_hot
+       (pending).
    * - R7
      - X carries 0.2 to 0.38 pF, not 0.1 pF.
      - medium
      - Short-L mirrors without source resistors; out_sf input
        bootstrapped (1.4 fF).
-     - tune prints the X capacitance (CX_TT).
+     - tune prints an estimate of the X capacitance from two AC points:
+       0.04 pF at tt, 0.09 pF at fast_hot.
    * - R8
      - The block diagram shorted X to Y.
      - high
      - X and Y separate; IN to Y must be band-pass.
-     - tune at tt prints in_y_bandpass = 1 (BP_TT).
+     - tune prints in_y_bandpass = 1 at every corner. Met.
    * - R9
      - A model of per-unit Gm1 and Gm3 predicts about -84 dBc.
      - medium
      - Equal RC at both taps (trim gate on the -10/8 tap); the model
        is not built.
-     - ratio prints the tap phase difference (PH_TT); model pending.
+     - ratio prints the tap phase difference at 11 MHz: 0.06 degrees
+       at tt. The model is not built (pending).
    * - S1
      - The settle count survives power-down, so a second wake-up can
        skip it.
@@ -103,12 +106,14 @@ The table lists every case.
      - Every filter bench loads OUT with a second section at the same
        setting; out_sf is a flipped voltage follower with a
        bootstrapped drain (gain 1.007).
-     - tune gain errors at both settings (TUNE_TT).
+     - tune gain errors at both settings: -0.004 and +0.16 dB at tt.
+       Met at every corner.
    * - S3
      - A plain pair and mirror give about 10% output conductance, so Q
        moves with setting and corner.
      - high
      - Output-side cascode with a VM-tracking bias (cas_bias), wider
-       pair at lower current. Output conductance is still about 3% of
-       Gm, and a mirror cascode has no headroom at fast_hot.
+       pair at lower current. This halves the unit's output
+       conductance at tt, and a mirror cascode has no headroom at
+       fast_hot.
      - Open: peak errors at slow_cold and fast_hot in signoff/pending.

@@ -1,0 +1,126 @@
+# duffel-hpf
+
+duffel-hpf is a hard macro for the baseband of a 1.8 V SKY130 radio or FMCW radar receiver. It is a tunable second-order, 1 dB-ripple Chebyshev gm-C high-pass filter whose cutoff is set to 1 or 4 MHz by a reference current. Each of its three transconductors cancels the third-order distortion of its differential pairs by feedforward: two unit transconductors driven through a gain -1 inverter amplifier, less one driven through a gain -10/8 inverter amplifier, leave 0.375 of one unit's gm. A power-down input and a wake-up sequencer hold the filter at signal ground until its bias has settled.
+
+This is the first whole filter on transistors. It meets its function at the typical corner, and the rows still open are listed in `signoff/pending` and in section 3.
+
+## 1. Block diagram
+
+X and Y are separate nets. Gb and Gc deliver their current into X, Ga into Y, and out_sf reads X.
+
+```
+         C1 (70 x 70 um MIM)
+  IN ---||--- X ----+------------+-------------+----> [out_sf] ---> OUT
+                    |            |             ^
+                 [buf_a]      [buf_c]          |  Gb and Gc outputs
+                    |            |             |
+               [Ga gm_lin_n] [Gc gm_lin_n]-----+  (Gc: X to X, damping)
+                    |                          |
+                    v                          |
+  Y ----------------+--------[buf_b]--[Gb gm_lin_p]
+  |
+  C2 (60 x 60 um MIM) to VSS
+
+  hold_sw: X and Y to VM while HOLD      vm_replica: VM, 1.8 pF MIM
+  bias: IREF switch and tail mirror (NB), NBF, VDDI header, all gated by PD
+  cas_bias: cascode gate NCAS, about VM + 0.25 V
+  hpf_seq (SystemVerilog, gated clock): CLK, RST_N, WAKE -> PD, HOLD, READY
+```
+
+The transfer is H(s) = s^2 C1 C2 / (s^2 C1 C2 + s C2 Gc + Ga Gb), and IN to Y is band-pass.
+
+## 2. Ports
+
+The macro `hpf` (spice/hpf.spice) has the ports below.
+
+| port | direction | function |
+|------|-----------|----------|
+| in   | input  | signal input, AC coupled through C1 |
+| out  | output | filtered output, drives the next section's input |
+| iref | input  | reference current sunk into the macro, 13 uA (1 MHz) to 82 uA (4 MHz) at tt |
+| pd   | input  | power-down, active high |
+| hold | input  | X and Y shorted to signal ground, active high |
+| vdd  | supply | 1.62 to 1.98 V |
+| vss  | supply | ground |
+
+The sequencer `hpf_seq` (rtl/hpf_seq.sv) has the ports below.
+
+| port  | direction | function |
+|-------|-----------|----------|
+| clk   | input  | 10 MHz bench clock, gated inside |
+| rst_n | input  | asynchronous reset, PD and HOLD high |
+| wake  | input  | high releases PD, low asserts PD and HOLD at once |
+| pd    | output | to the macro's pd |
+| hold  | output | released 15 clock cycles (1.5 us) after PD |
+| ready | output | high with the release of HOLD |
+
+## 3. Results
+
+The table gives every row of the specification with its limit, its figure at tt and at the worst corner, and its state. Every figure comes from `signoff run signoff/hpf.toml` on the schematic netlists (the extracted layout and the model do not exist yet), in a run of these sources on 2026-12-23. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low).
+
+| row | limit | tt | worst corner | view | state |
+|-----|-------|----|--------------|------|-------|
+| im3 | <= -44 dBc | -52.0 | -36.7 (fast_hot) | schematic | pending |
+| im3_mismatch (16 samples, tt) | <= -44 dBc | -53.9 to -46.0 | -46.0 (sample 11) | schematic | met on the schematic |
+| im3_improvement (tt) | >= 15 dB | 18.0 | 18.0 | schematic | met on the schematic |
+| im3_stretch | <= -55 dBc | -52.0 | -36.7 (fast_hot) | schematic | stretch, unmet |
+| amp_ratio | -2 to 2 % | -0.25 | +1.52 (slow_cold) | schematic | met |
+| fc_1mhz | 0.99 to 1.01 MHz | 1.000 | 1.000 (slow_cold) | schematic | met |
+| fc_4mhz | 3.96 to 4.04 MHz | 4.002 | 4.002 (slow_cold) | schematic | met |
+| gain_1mhz | -0.5 to 0.5 dB | -0.004 | +0.017 (slow_cold) | schematic | met |
+| peak_1mhz | -0.5 to 0.5 dB | -0.23 | -0.57 (fast_hot) | schematic | pending |
+| gain_4mhz | -0.5 to 0.5 dB | +0.16 | +0.39 (slow_cold) | schematic | met |
+| peak_4mhz | -0.5 to 0.5 dB | +0.25 | +0.74 (slow_cold) | schematic | pending |
+| noise_stretch (1 MHz setting) | <= 100 uVrms | 251 | 267 (slow_cold) | schematic, .noise | stretch, unmet |
+| power (tt) | <= 6 mW | 2.97 | 2.97 | schematic | met |
+| pd_current (fast_hot) | <= 2 uA | | 0.54 | schematic | met |
+| wakeup | <= 5 us | 2.60 | 2.60 | schematic | met |
+| function_typical (tt) | >= 35 dB | 36.5 | 36.5 | schematic | met |
+| function | >= 35 dB | 36.5 | 32.6 (fast_hot) | schematic | pending |
+| stability | >= 45 deg | 76.4 | 72.2 (fast_hot) | schematic | met |
+| startup | <= 10 us | 1.13 | 1.49 (slow_cold) | schematic | met |
+| model_im3 | -3 to 3 dB | | | | pending, model not built |
+| seq_bench, seq_reset | 0 | | | | pending, not built |
+| seq_setup_slack, seq_hold_slack, seq_violations | >= 0 ns, 0 | | | | pending, flow not built |
+
+The IM3 rows ask for the extracted transconductor, which is not drawn yet, so every IM3 figure above is from the schematic. The sequencer runs through d_cosim, which draws no supply current, so the power-down figure counts its kit drivers but not its flops. The noise figure is an estimate from .noise, and it includes the load section's noise.
+
+The response at tt, from the same run, is shown below against the ideal response. Below about 1 MHz the 4 MHz setting falls at 20 dB a decade, because the output conductance of Ga puts a zero at gY / (2 pi C2).
+
+![response at tt](doc/plots/response_tt.png)
+
+The whole filter woken by the sequencer at tt is shown below. PD falls at 0.6 us, HOLD at 2.1 us.
+
+![wake-up at tt](doc/plots/function_tt.png)
+
+Both plots are made by `python3 doc/plots/plot_results.py build/signoff/hpf/spec` from the run's records.
+
+## 4. Use
+
+Two commands run on a fresh machine from the project's root. The first builds the netlists and the sequencer and simulates the filter at typical, printing its response figures and its rejection of a 0.4 MHz tone. The second runs the measurement tests and the whole sign-off.
+
+```
+make sim
+make test
+```
+
+`make test` is the project's test command, which `.ci/run` calls. It runs pytest on the measurement scripts, prints `signoff/pending`, and runs `signoff run signoff/hpf.toml`. A whole sign-off takes about 5 minutes on 8 cores.
+
+The project needs these tools on the machine: ngspice 45 with XSPICE and its ivlng co-simulation library, xschem, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff` means signed off. While rows stand in `signoff/pending`, it ends with SIGNOFF OPEN.
+
+## 5. Sources
+
+| path | contents |
+|------|----------|
+| xschem/ | leaf cells as xschem schematics and symbols (inv_amp_1, inv_amp_c, vm_replica, unit_gm, cas_bias, buf, bias, out_sf, hold_sw) |
+| spice/ | the levels above: gm_lin_n, gm_lin_p, hpf |
+| rtl/ | the sequencer |
+| benches/ | one ngspice deck per bench, the sequencer driver and the block benches |
+| measure/ | IM3 by FFT, the ideal response, wake-up envelope and rejection |
+| tests/ | pytest tests of the measurements, their records in tests/cases, the planted fault in tests/faults |
+| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| doc/ | the design review table, failure notes and plots |
+
+The planted fault `tests/faults/aux_gain_1.patch` builds the -10/8 amplifier with the -1 amplifier's resistor count, and the sign-off checks that amp_ratio then fails.
+
+The design is described in doc/design_review.rst and in the failure notes in doc/failures/.
