@@ -70,7 +70,7 @@ xcas    ncas vm nb vdd 0 cas_bias
 
 * integrating capacitors
 xc1     in x  sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-xc2     y  0  sky130_fd_pr__cap_mim_m3_1 W=60 L=60 MF=1
+xc2     y  0  sky130_fd_pr__cap_mim_m3_1 W=62 L=62 MF=1
 
 * buffers
 xbufa   x ba_fb ba nbf vdd 0 buf

@@ -31,28 +31,29 @@ The table lists every case.
      - high
      - Strong pfet_01v8_lvt over a weak L = 1 um nfet_01v8 in the
        inverters; pair gates on a tap at half of each feedback string.
-     - tune at slow_cold: VM 0.973 V, least tail margin 0.16 V;
-       im3 -56.6 dBc and fc_4mhz 4.002 MHz at slow_cold. Met.
+     - tune at slow_cold: VM 0.942 V, least tail margin 0.12 V;
+       im3 -58.0 dBc and fc_4mhz 4.003 MHz at slow_cold. Met.
    * - R2
      - Fast and hot at 1.62 V is worse than slow_cold for the pairs.
      - medium
-     - Not built: the crossings target that runs tune and im3 at ff,
-       85 C, 1.62 V and at the passive crossings.
-     - Listed in signoff/pending (crossings).
+     - The make target crossings runs ratio, stability, tune and im3
+       at ff, 85 C, 1.62 V. The passive crossings are not built.
+     - Recorded in doc/crossings.rst; passive crossings in
+       signoff/pending (crossings).
    * - R3
      - The sequencer's clocked flops would draw about 2 uA in
        power-down, and d_cosim hides it.
      - high
      - The counter and synchroniser sit behind the kit clock gate,
        enabled by WAKE alone; every flop is cleared in power-down.
-     - pd at fast_hot with CLK running: 0.54 uA. The routed sequencer
+     - pd at fast_hot with CLK running: 0.71 uA. The routed sequencer
        at transistor level is not in the deck yet (seq_flow pending).
    * - R4
      - Regular hold switches do not conduct when slow and cold.
      - high
      - lvt transmission gates, W = 20 um.
      - wakeup prints OUT's 10 MHz feedthrough in the last 0.5 us of
-       HOLD: -9 to -4 dB of the final tone over the corners. VM's
+       HOLD: -9.1 to -3.7 dB of the final tone over the corners. VM's
        impedance at 10 MHz sets it, so HOLD keeps the integrators from
        drifting but does not silence an in-band tone. Open, no limit.
    * - R5
@@ -60,7 +61,7 @@ The table lists every case.
      - high
      - Series switch on IREF inside bias, opened by PD; the bench
        reference is a pfet mirror counted on VDD.
-     - pd at fast_hot with the 4 MHz IREF applied: 0.54 uA. Met.
+     - pd at fast_hot with the 4 MHz IREF applied: 0.71 uA. Met.
    * - R6
      - The response budget was overspent at typical.
      - high
@@ -68,7 +69,7 @@ The table lists every case.
        pre-compensated at typical for output conductance and excess
        phase.
      - tune: gain errors within 0.39 dB at every corner; peak errors
-       -0.23 and +0.25 dB at tt, missed at slow_cold and fast_hot
+       -0.30 and +0.28 dB at tt, +0.69 dB at 4 MHz at slow_cold
        (pending).
    * - R7
      - X carries 0.2 to 0.38 pF, not 0.1 pF.
@@ -76,7 +77,7 @@ The table lists every case.
      - Short-L mirrors without source resistors; out_sf input
        bootstrapped (1.4 fF).
      - tune prints an estimate of the X capacitance from two AC points:
-       0.04 pF at tt, 0.09 pF at fast_hot.
+       0.04 pF at tt, 0.12 pF at slow_cold.
    * - R8
      - The block diagram shorted X to Y.
      - high
@@ -87,7 +88,7 @@ The table lists every case.
      - medium
      - Equal RC at both taps (trim gate on the -10/8 tap); the model
        is not built.
-     - ratio prints the tap phase difference at 11 MHz: 0.06 degrees
+     - ratio prints the tap phase difference at 11 MHz: 0.20 degrees
        at tt. The model is not built (pending).
    * - S1
      - The settle count survives power-down, so a second wake-up can
@@ -96,9 +97,10 @@ The table lists every case.
      - WAKE low clears the synchroniser, the count and READY
        asynchronously; the clear is released through the two-flop
        synchroniser.
-     - The ngspice demonstration deck benches/seq_demo.sp shows the full
-       1.5 us count on a second wake-up and after a 40 ns WAKE low
-       pulse. The self-checking bench is not built (seq_bench pending).
+     - seq_bench checks a second wake-up after READY and WAKE low
+       pulses of 40 and 10 ns: 0 failures, 0 unknowns after reset.
+       The planted fault seq_hold_with_pd, HOLD released with PD, is
+       caught with 3438 failures.
    * - S2
      - OUT has no defined load, and a plain follower loses 0.8 dB into
        the next section.
@@ -106,14 +108,16 @@ The table lists every case.
      - Every filter bench loads OUT with a second section at the same
        setting; out_sf is a flipped voltage follower with a
        bootstrapped drain (gain 1.007).
-     - tune gain errors at both settings: -0.004 and +0.16 dB at tt.
+     - tune gain errors at both settings: -0.008 and +0.19 dB at tt.
        Met at every corner.
    * - S3
      - A plain pair and mirror give about 10% output conductance, so Q
        moves with setting and corner.
      - high
-     - Output-side cascode with a VM-tracking bias (cas_bias), wider
-       pair at lower current. This halves the unit's output
-       conductance at tt, and a mirror cascode has no headroom at
+     - Output-side cascode with a VM-tracking bias (cas_bias), a wider
+       pair at lower current, and VDDI lowered through 410 ohm so that
+       VM stays 0.55 V under VDD at fast_hot. This halves the unit's
+       output conductance at tt. A mirror cascode has no headroom at
        fast_hot.
-     - Open: peak errors at slow_cold and fast_hot in signoff/pending.
+     - function 37.3 dB at tt and 36.5 dB at fast_hot. Still open: the
+       peak error at 4 MHz at slow_cold (pending).

@@ -2,7 +2,7 @@
 *  hpf.spice  --  second-order Chebyshev gm-C high-pass section
 * ==========================================================================
 * H(s) = s^2 C1 C2 / (s^2 C1 C2 + s C2 Gc + Ga Gb), with X and Y separate.
-* C2/C1 is 0.73, not 1/Q^2 = 1.093. The units' output conductance lowers
+* C2/C1 is 0.78, not 1/Q^2 = 1.093. The units' output conductance lowers
 * Q and the excess phase of the amplifiers and buffers raises it, and the
 * ratio balances the peak error of the two settings at typical.
 
@@ -15,7 +15,7 @@ xcas    ncas vm nb vdd vss cas_bias
 
 * integrating capacitors
 xc1     in x  sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-xc2     y vss sky130_fd_pr__cap_mim_m3_1 W=60 L=60 MF=1
+xc2     y vss sky130_fd_pr__cap_mim_m3_1 W=62 L=62 MF=1
 
 * buffers
 xbufa   x ba ba nbf vdd vss buf

@@ -2,7 +2,7 @@
 
 duffel-hpf is a hard macro for the baseband of a 1.8 V SKY130 radio or FMCW radar receiver. It is a tunable second-order, 1 dB-ripple Chebyshev gm-C high-pass filter whose cutoff is set to 1 or 4 MHz by a reference current. Each of its three transconductors cancels the third-order distortion of its differential pairs by feedforward: two unit transconductors driven through a gain -1 inverter amplifier, less one driven through a gain -10/8 inverter amplifier, leave 0.375 of one unit's gm. A power-down input and a wake-up sequencer hold the filter at signal ground until its bias has settled.
 
-This is the first whole filter on transistors. It meets its function at the typical corner, and the rows still open are listed in `signoff/pending` and in section 3.
+This is the first whole filter on transistors, simulated from its schematics. It meets its function at every corner, and the rows still open are listed in `signoff/pending` and in section 3.
 
 ## 1. Block diagram
 
@@ -19,12 +19,12 @@ X and Y are separate nets. Gb and Gc deliver their current into X, Ga into Y, an
                     v                          |
   Y ----------------+--------[buf_b]--[Gb gm_lin_p]
   |
-  C2 (60 x 60 um MIM) to VSS
+  C2 (62 x 62 um MIM) to VSS
 
   hold_sw: X and Y to VM while HOLD      vm_replica: VM, 1.8 pF MIM
-  bias: IREF switch and tail mirror (NB), NBF, VDDI header, all gated by PD
+  bias: IREF switch and tail mirror (NB), NBF, VDDI header and drop, all gated by PD
   cas_bias: cascode gate NCAS, about VM + 0.25 V
-  hpf_seq (SystemVerilog, gated clock): CLK, RST_N, WAKE -> PD, HOLD, READY
+  hpf_seq (SystemVerilog, gated clock, routed in sky130hd): CLK, RST_N, WAKE -> PD, HOLD, READY
 ```
 
 The transfer is H(s) = s^2 C1 C2 / (s^2 C1 C2 + s C2 Gc + Ga Gb), and IN to Y is band-pass.
@@ -37,7 +37,7 @@ The macro `hpf` (spice/hpf.spice) has the ports below.
 |------|-----------|----------|
 | in   | input  | signal input, AC coupled through C1 |
 | out  | output | filtered output, drives the next section's input |
-| iref | input  | reference current sunk into the macro, 13 uA (1 MHz) to 82 uA (4 MHz) at tt |
+| iref | input  | reference current sourced into the macro, 13.7 uA (1 MHz) to 89.6 uA (4 MHz) at tt |
 | pd   | input  | power-down, active high |
 | hold | input  | X and Y shorted to signal ground, active high |
 | vdd  | supply | 1.62 to 1.98 V |
@@ -60,36 +60,37 @@ The table gives every row of the specification with its limit, its figure at tt 
 
 | row | limit | tt | worst corner | view | state |
 |-----|-------|----|--------------|------|-------|
-| im3 | <= -44 dBc | -52.0 | -36.7 (fast_hot) | schematic | pending |
-| im3_mismatch (16 samples, tt) | <= -44 dBc | -53.9 to -46.0 | -46.0 (sample 11) | schematic | met on the schematic |
-| im3_improvement (tt) | >= 15 dB | 18.0 | 18.0 | schematic | met on the schematic |
-| im3_stretch | <= -55 dBc | -52.0 | -36.7 (fast_hot) | schematic | stretch, unmet |
-| amp_ratio | -2 to 2 % | -0.25 | +1.52 (slow_cold) | schematic | met |
-| fc_1mhz | 0.99 to 1.01 MHz | 1.000 | 1.000 (slow_cold) | schematic | met |
-| fc_4mhz | 3.96 to 4.04 MHz | 4.002 | 4.002 (slow_cold) | schematic | met |
-| gain_1mhz | -0.5 to 0.5 dB | -0.004 | +0.017 (slow_cold) | schematic | met |
-| peak_1mhz | -0.5 to 0.5 dB | -0.23 | -0.57 (fast_hot) | schematic | pending |
-| gain_4mhz | -0.5 to 0.5 dB | +0.16 | +0.39 (slow_cold) | schematic | met |
-| peak_4mhz | -0.5 to 0.5 dB | +0.25 | +0.74 (slow_cold) | schematic | pending |
-| noise_stretch (1 MHz setting) | <= 100 uVrms | 251 | 267 (slow_cold) | schematic, .noise | stretch, unmet |
-| power (tt) | <= 6 mW | 2.97 | 2.97 | schematic | met |
-| pd_current (fast_hot) | <= 2 uA | | 0.54 | schematic | met |
-| wakeup | <= 5 us | 2.60 | 2.60 | schematic | met |
-| function_typical (tt) | >= 35 dB | 36.5 | 36.5 | schematic | met |
-| function | >= 35 dB | 36.5 | 32.6 (fast_hot) | schematic | pending |
-| stability | >= 45 deg | 76.4 | 72.2 (fast_hot) | schematic | met |
-| startup | <= 10 us | 1.13 | 1.49 (slow_cold) | schematic | met |
+| im3 | <= -44 dBc | -55.4 | -46.9 (fast_hot) | schematic | met on the schematic |
+| im3_mismatch (16 samples, tt) | <= -44 dBc | -59.0 to -49.9 | -49.9 (sample 2) | schematic | met on the schematic |
+| im3_improvement (tt) | >= 15 dB | 21.1 | 21.1 | schematic | met on the schematic |
+| im3_stretch | <= -55 dBc | -55.4 | -46.9 (fast_hot) | schematic | stretch, unmet |
+| amp_ratio | -2 to 2 % | -0.80 | +1.60 (slow_cold) | schematic | met |
+| fc_1mhz | 0.99 to 1.01 MHz | 1.000 | 1.000 (tt) | schematic | met |
+| fc_4mhz | 3.96 to 4.04 MHz | 4.002 | 4.003 (slow_cold) | schematic | met |
+| gain_1mhz | -0.5 to 0.5 dB | -0.008 | +0.019 (slow_cold) | schematic | met |
+| peak_1mhz | -0.5 to 0.5 dB | -0.30 | -0.40 (fast_hot) | schematic | met |
+| gain_4mhz | -0.5 to 0.5 dB | +0.19 | +0.39 (slow_cold) | schematic | met |
+| peak_4mhz | -0.5 to 0.5 dB | +0.28 | +0.69 (slow_cold) | schematic | pending |
+| noise_stretch (1 MHz setting) | <= 100 uVrms | 254 | 280 (slow_cold) | schematic, .noise | stretch, unmet |
+| power (tt) | <= 6 mW | 2.87 | 2.87 | schematic | met |
+| pd_current (fast_hot) | <= 2 uA | | 0.71 | schematic | met |
+| wakeup | <= 5 us | 2.60 | 2.70 (fast_hot) | schematic | met |
+| function_typical (tt) | >= 35 dB | 37.3 | 37.3 | schematic | met |
+| function | >= 35 dB | 37.3 | 36.5 (fast_hot) | schematic | met |
+| stability | >= 45 deg | 75.9 | 71.7 (fast_hot) | schematic | met |
+| startup | <= 10 us | 1.14 | 1.50 (slow_cold) | schematic | met |
 | model_im3 | -3 to 3 dB | | | | pending, model not built |
-| seq_bench, seq_reset | 0 | | | | pending, not built |
-| seq_setup_slack, seq_hold_slack, seq_violations | >= 0 ns, 0 | | | | pending, flow not built |
+| seq_bench, seq_reset (Icarus) | 0 failures, 0 unknowns | 0, 0 | | RTL | met |
+| seq_setup_slack, seq_hold_slack (routed, 5% derate) | >= 0 ns | 67.4, 0.155 | | routed sequencer | met |
+| seq_violations (routed) | 0 | 0 | | routed sequencer | met |
 
-The IM3 rows ask for the extracted transconductor, which is not drawn yet, so every IM3 figure above is from the schematic. The sequencer runs through d_cosim, which draws no supply current, so the power-down figure counts its kit drivers but not its flops. The noise figure is an estimate from .noise, and it includes the load section's noise.
+The IM3 rows ask for the extracted transconductor, which is not drawn yet, so every IM3 figure above is from the schematic, and the rows marked met on the schematic are not signed off until the layout exists. Setup slack is timed at the kit's ss 100 C 1.60 V Liberty and hold slack at ff -40 C 1.95 V, both from the routed sequencer with its own extraction. The sequencer runs through d_cosim, which draws no supply current, so the power-down figure counts its kit drivers but not its flops. The noise figure is an estimate from .noise, and it includes the load section's noise.
 
 The response at tt, from the same run, is shown below against the ideal response. Below about 1 MHz the 4 MHz setting falls at 20 dB a decade, because the output conductance of Ga puts a zero at gY / (2 pi C2).
 
 ![response at tt](doc/plots/response_tt.png)
 
-The whole filter woken by the sequencer at tt is shown below. PD falls at 0.6 us, HOLD at 2.1 us.
+The whole filter woken by the sequencer at tt is shown below. WAKE rises at 0.5 us, PD falls at 0.6 us and HOLD at 2.1 us.
 
 ![wake-up at tt](doc/plots/function_tt.png)
 
