@@ -10,7 +10,7 @@
 vdd     vdd  0 {vdd}
 vddr    vddr 0 {vdd}
 
-* reference current, 4 MHz setting
+* reference current, near the 4 MHz setting
 iset    pg 0 {iref}
 xpd     pg   pg vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 xpo     iref pg vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
@@ -22,8 +22,10 @@ xvm     vm vddi 0 vm_replica
 xcas    ncas vm nb vdd 0 cas_bias
 
 * drive
-* The tone rides on VM and reaches gm_lin through its buffer, as from X.
-vin     inp vm dc 0 ac 1
+* The tone rides on VM behind 50 ohm and reaches gm_lin through its
+* buffer, as from X.
+vin     inp0 vm dc 0 ac 1
+rin     inp0 inp 50
 xbuf    inp bo bo nbf vdd 0 buf
 
 * transconductor, output held at signal ground

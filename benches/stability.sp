@@ -46,7 +46,8 @@ vpd     pd   0 0
 vhold   hold 0 0
 
 * reference current
-* 75 uA sets 4 MHz. The control block repeats every loop at 11 uA (1 MHz).
+* 75 uA lies near the 4 MHz setting and 11 uA near the 1 MHz one (90 and
+* 14 uA at tt); the loops hardly depend on the tail current between them.
 iset    pg 0 {iref}
 xpd     pg    pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 xpo     iref  pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
