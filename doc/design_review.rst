@@ -31,8 +31,8 @@ The table lists every case.
      - high
      - Strong pfet_01v8_lvt over a weak L = 1 um nfet_01v8 in the
        inverters; pair gates on a tap at half of each feedback string.
-     - tune at slow_cold: VM 0.942 V, least tail margin 0.12 V;
-       im3 -58.0 dBc and fc_4mhz 4.003 MHz at slow_cold. Met.
+     - tune at slow_cold: VM 0.942 V, least tail margin 0.13 V;
+       im3 -56.8 dBc and fc_4mhz 4.002 MHz at slow_cold. Met.
    * - R2
      - Fast and hot at 1.62 V is worse than slow_cold for the pairs.
      - medium
@@ -53,7 +53,7 @@ The table lists every case.
      - high
      - lvt transmission gates, W = 20 um.
      - wakeup prints OUT's 10 MHz feedthrough in the last 0.5 us of
-       HOLD: -9.1 to -3.7 dB of the final tone over the corners. VM's
+       HOLD: -9.1 to -3.5 dB of the final tone over the corners. VM's
        impedance at 10 MHz sets it, so HOLD keeps the integrators from
        drifting but does not silence an in-band tone. Open, no limit.
    * - R5
@@ -65,19 +65,18 @@ The table lists every case.
    * - R6
      - The response budget was overspent at typical.
      - high
-     - Flat loss removed by the bootstrapped follower in out_sf; C2/C1
-       pre-compensated at typical for output conductance and excess
-       phase.
-     - tune: gain errors within 0.39 dB at every corner; peak errors
-       -0.30 and +0.28 dB at tt, +0.69 dB at 4 MHz at slow_cold
-       (pending).
+     - Flat loss removed by the bootstrapped follower in out_sf; a
+       300 ohm lead resistor in series with C2 for the excess phase, and
+       C2/C1 pre-compensated for the rest.
+     - tune: gain errors within 0.37 dB and peak errors within 0.42 dB
+       at every corner; -0.32 and +0.08 dB peak at tt. Met.
    * - R7
      - X carries 0.2 to 0.38 pF, not 0.1 pF.
      - medium
      - Short-L mirrors without source resistors; out_sf input
        bootstrapped (1.4 fF).
      - tune prints an estimate of the X capacitance from two AC points:
-       0.04 pF at tt, 0.12 pF at slow_cold.
+       0.06 pF at tt, 0.14 pF at slow_cold.
    * - R8
      - The block diagram shorted X to Y.
      - high
@@ -108,7 +107,7 @@ The table lists every case.
      - Every filter bench loads OUT with a second section at the same
        setting; out_sf is a flipped voltage follower with a
        bootstrapped drain (gain 1.007).
-     - tune gain errors at both settings: -0.008 and +0.19 dB at tt.
+     - tune gain errors at both settings: -0.005 and +0.15 dB at tt.
        Met at every corner.
    * - S3
      - A plain pair and mirror give about 10% output conductance, so Q
@@ -119,5 +118,6 @@ The table lists every case.
        VM stays 0.55 V under VDD at fast_hot. This halves the unit's
        output conductance at tt. A mirror cascode has no headroom at
        fast_hot.
-     - function 37.3 dB at tt and 36.5 dB at fast_hot. Still open: the
-       peak error at 4 MHz at slow_cold (pending).
+     - function 37.0 dB at tt and 36.2 dB at fast_hot; peak errors
+       within 0.42 dB at both settings and all three corners. The
+       crossing ff, 85 C, 1.62 V still misses (doc/crossings.rst).

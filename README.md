@@ -2,7 +2,7 @@
 
 duffel-hpf is a hard macro for the baseband of a 1.8 V SKY130 radio or FMCW radar receiver. It is a tunable second-order, 1 dB-ripple Chebyshev gm-C high-pass filter whose cutoff is set to 1 or 4 MHz by a reference current. Each of its three transconductors cancels the third-order distortion of its differential pairs by feedforward: two unit transconductors driven through a gain -1 inverter amplifier, less one driven through a gain -10/8 inverter amplifier, leave 0.375 of one unit's gm. A power-down input and a wake-up sequencer hold the filter at signal ground until its bias has settled.
 
-This is the first whole filter on transistors, simulated from its schematics. It meets its function at every corner, and the rows still open are listed in `signoff/pending` and in section 3.
+This is the first whole filter on transistors, simulated from its schematics. It meets every row of the specification at every corner on the schematic but for the model's, which is not built, and the open parts are listed in `signoff/pending`. The transconductor is not drawn yet, so nothing here is signed off.
 
 ## 1. Block diagram
 
@@ -19,7 +19,7 @@ X and Y are separate nets. Gb and Gc deliver their current into X, Ga into Y, an
                     v                          |
   Y ----------------+--------[buf_b]--[Gb gm_lin_p]
   |
-  C2 (62 x 62 um MIM) to VSS
+  300 ohm lead resistor, then C2 (61.5 x 61.5 um MIM) to VSS
 
   hold_sw: X and Y to VM while HOLD      vm_replica: VM, 1.8 pF MIM
   bias: IREF switch and tail mirror (NB), NBF, VDDI header and drop, all gated by PD
@@ -37,7 +37,7 @@ The macro `hpf` (spice/hpf.spice) has the ports below.
 |------|-----------|----------|
 | in   | input  | signal input, AC coupled through C1 |
 | out  | output | filtered output, drives the next section's input |
-| iref | input  | reference current sourced into the macro, 13.7 uA (1 MHz) to 89.6 uA (4 MHz) at tt |
+| iref | input  | reference current sourced into the macro, 13.5 uA (1 MHz) to 85.9 uA (4 MHz) at tt |
 | pd   | input  | power-down, active high |
 | hold | input  | X and Y shorted to signal ground, active high |
 | vdd  | supply | 1.62 to 1.98 V |
@@ -60,25 +60,25 @@ The table gives every row of the specification with its limit, its figure at tt 
 
 | row | limit | tt | worst corner | view | state |
 |-----|-------|----|--------------|------|-------|
-| im3 | <= -44 dBc | -55.4 | -46.9 (fast_hot) | schematic | met on the schematic |
-| im3_mismatch (16 samples, tt) | <= -44 dBc | -59.0 to -49.9 | -49.9 (sample 2) | schematic | met on the schematic |
-| im3_improvement (tt) | >= 15 dB | 21.1 | 21.1 | schematic | met on the schematic |
-| im3_stretch | <= -55 dBc | -55.4 | -46.9 (fast_hot) | schematic | stretch, unmet |
+| im3 | <= -44 dBc | -54.6 | -47.8 (fast_hot) | schematic | met on the schematic |
+| im3_mismatch (16 samples, tt) | <= -44 dBc | -59.6 to -48.4 | -48.4 (sample 7) | schematic | met on the schematic |
+| im3_improvement (tt) | >= 15 dB | 20.3 | 20.3 | schematic | met on the schematic |
+| im3_stretch | <= -55 dBc | -54.6 | -47.8 (fast_hot) | schematic | stretch, unmet |
 | amp_ratio | -2 to 2 % | -0.80 | +1.60 (slow_cold) | schematic | met |
 | fc_1mhz | 0.99 to 1.01 MHz | 1.000 | 1.000 (tt) | schematic | met |
-| fc_4mhz | 3.96 to 4.04 MHz | 4.002 | 4.003 (slow_cold) | schematic | met |
-| gain_1mhz | -0.5 to 0.5 dB | -0.008 | +0.019 (slow_cold) | schematic | met |
-| peak_1mhz | -0.5 to 0.5 dB | -0.30 | -0.40 (fast_hot) | schematic | met |
-| gain_4mhz | -0.5 to 0.5 dB | +0.19 | +0.39 (slow_cold) | schematic | met |
-| peak_4mhz | -0.5 to 0.5 dB | +0.28 | +0.69 (slow_cold) | schematic | pending |
-| noise_stretch (1 MHz setting) | <= 100 uVrms | 254 | 280 (slow_cold) | schematic, .noise | stretch, unmet |
-| power (tt) | <= 6 mW | 2.87 | 2.87 | schematic | met |
+| fc_4mhz | 3.96 to 4.04 MHz | 4.003 | 4.003 (tt) | schematic | met |
+| gain_1mhz | -0.5 to 0.5 dB | -0.005 | +0.023 (slow_cold) | schematic | met |
+| peak_1mhz | -0.5 to 0.5 dB | -0.32 | -0.42 (slow_cold) | schematic | met |
+| gain_4mhz | -0.5 to 0.5 dB | +0.15 | +0.37 (slow_cold) | schematic | met |
+| peak_4mhz | -0.5 to 0.5 dB | +0.08 | +0.42 (slow_cold) | schematic | met |
+| noise_stretch (1 MHz setting) | <= 100 uVrms | 253 | 278 (slow_cold) | schematic, .noise | stretch, unmet |
+| power (tt) | <= 6 mW | 2.80 | 2.80 | schematic | met |
 | pd_current (fast_hot) | <= 2 uA | | 0.71 | schematic | met |
 | wakeup | <= 5 us | 2.60 | 2.70 (fast_hot) | schematic | met |
-| function_typical (tt) | >= 35 dB | 37.3 | 37.3 | schematic | met |
-| function | >= 35 dB | 37.3 | 36.5 (fast_hot) | schematic | met |
+| function_typical (tt) | >= 35 dB | 37.0 | 37.0 | schematic | met |
+| function | >= 35 dB | 37.0 | 36.2 (fast_hot) | schematic | met |
 | stability | >= 45 deg | 75.9 | 71.7 (fast_hot) | schematic | met |
-| startup | <= 10 us | 1.14 | 1.50 (slow_cold) | schematic | met |
+| startup | <= 10 us | 1.13 | 1.48 (slow_cold) | schematic | met |
 | model_im3 | -3 to 3 dB | | | | pending, model not built |
 | seq_bench, seq_reset (Icarus) | 0 failures, 0 unknowns | 0, 0 | | RTL | met |
 | seq_setup_slack, seq_hold_slack (routed, 5% derate) | >= 0 ns | 67.4, 0.155 | | routed sequencer | met |
