@@ -1,0 +1,25 @@
+.. ==========================================================================
+..  index.rst  --  design failure notes
+.. ==========================================================================
+
+Design failure notes
+====================
+
+Each note gives a failure met while the first filter was built, its cause
+and its fix. The figures in a note come from ``signoff sim signoff/hpf.toml
+BENCH --corner CORNER`` on the schematic netlists of the revision at that
+time, and each note names its bench and corner. The current figures of
+every row are those of the sign-off run in the README.
+
+.. toctree::
+
+   amp_ratio_count
+   header_leakage
+   amp_phase_margin
+   hold_feedthrough
+   rejection_output_conductance
+   iref_switch
+   vm_fast_hot
+   peak_spread
+   out_sf_flat_loss
+   cosim_single_run
