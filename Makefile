@@ -31,13 +31,22 @@ test: all
 # --------------------------------------------------------------------------
 #  Crossings, outside CI
 # --------------------------------------------------------------------------
-# ff at 85 C and 1.62 V, the crossing that --at can reach; the passive
-# crossings need corners of their own.
-CROSSING_BENCHES := ratio stability tune im3
+# Every grid point of the range with the benches of each block; the row
+# verdicts land in build/crossings/rows.txt, misses included.
+CROSSING_CORNERS := tt slow_cold fast_hot ff_lv_hot ff_cold ss_hot ss_cold_plow ff_hot_phigh
+CROSSING_BENCHES := ratio stability tune im3 gm_lin wakeup
+CROSSING_JOBS    ?= 6
+
 crossings: all
-	@for bench in $(CROSSING_BENCHES); do \
-	  $(SIGNOFF) sim signoff/hpf.toml $$bench --corner fast_hot --at vdd=1.62 || exit 1; \
-	done
+	@mkdir -p build/crossings
+	@cat signoff/hpf.toml mk/crossings.toml > build/crossings/hpf.toml
+	@status=0; for corner in $(CROSSING_CORNERS); do \
+	  $(SIGNOFF) sim build/crossings/hpf.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	    -j $(CROSSING_JOBS) --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
+	  grep -h '^row ' build/crossings/$$corner.log || status=1; \
+	done; \
+	grep -h '^row ' $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_CORNERS))) > build/crossings/rows.txt; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -17,12 +17,12 @@
 * bias and signal ground
 xbias   iref nb nbf pd vdd vddi vss bias
 xvm     vm vddi vss vm_replica
-xcas    ncas vm nb vdd vss cas_bias
+xcas    ncas vm nb vdd vss pcas cas_bias
 
 * integrating capacitors
 xc1     in x  sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-xc2     ylead vss sky130_fd_pr__cap_mim_m3_1 W=61.5 L=61.5 MF=1
-xrlead  y ylead vss sky130_fd_pr__res_high_po W=5.73 L=4
+xc2     ylead vss sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
+xrlead  y ylead vss sky130_fd_pr__res_high_po W=5.73 L=16
 
 * buffers
 xbufa   x ba ba nbf vdd vss buf
@@ -31,9 +31,9 @@ xbufc   x bc bc nbf vdd vss buf
 
 * transconductors
 * Ga: X to Y, inverting. Gb: Y to X. Gc: X to X, the damping.
-xga     ba vm vm y nb vdd vddi vss ncas gm_lin_n
-xgb     bb vm vm x nb vdd vddi vss ncas gm_lin_p
-xgc     bc vm vm x nb vdd vddi vss ncas gm_lin_n
+xga     ba vm vm y nb vdd vddi vss ncas pcas gm_lin_n
+xgb     bb vm vm x nb vdd vddi vss ncas pcas gm_lin_p
+xgc     bc vm vm x nb vdd vddi vss ncas pcas gm_lin_n
 
 * hold and output
 xhold   x y vm hold vdd vss hold_sw

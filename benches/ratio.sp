@@ -19,7 +19,7 @@ xpo     iref pg vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd
 vpd     pd 0 0
 xbias   iref nb nbf pd vdd vddi 0 bias
 xvm     vm vddi 0 vm_replica
-xcas    ncas vm nb vdd 0 cas_bias
+xcas    ncas vm nb vdd 0 pcas cas_bias
 
 * drive
 * The tone rides on VM behind 50 ohm and reaches gm_lin through its
@@ -30,7 +30,7 @@ xbuf    inp bo bo nbf vdd 0 buf
 
 * transconductor, output held at signal ground
 vout    out vm dc 0
-xgm     bo bo vm out nb vdd vddi 0 ncas gm_lin_n
+xgm     bo bo vm out nb vdd vddi 0 ncas pcas gm_lin_n
 
 .control
 set num_threads=1

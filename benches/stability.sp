@@ -13,22 +13,22 @@
 * --------------------------------------------------------------------------
 * The same devices as gm_lin_n and gm_lin_p, with SUM and GATE of each
 * amplifier brought out so that the bench can break the loop between them.
-.subckt gm_lin_n_open in aux ref out nb vdd vddi vss ncas sum1 gate1 sumc gatec
+.subckt gm_lin_n_open in aux ref out nb vdd vddi vss ncas pcas sum1 gate1 sumc gatec
 xamp1   in  sum1 gate1 amp1 tap1 vddi vss inv_amp_1
 xampc   aux sumc gatec ampc tapc vddi vss inv_amp_c
-xu1     tap1 ref  out nb vdd vss ncas unit_gm
-xu2     tap1 ref  out nb vdd vss ncas unit_gm
-xu3     ref  tapc out nb vdd vss ncas unit_gm
+xu1     tap1 ref  out nb vdd vss ncas pcas unit_gm
+xu2     tap1 ref  out nb vdd vss ncas pcas unit_gm
+xu3     ref  tapc out nb vdd vss ncas pcas unit_gm
 xdum    ref tapc ref ref sky130_fd_pr__nfet_01v8_lvt L=0.5 W=12 nf=2
 +       ad=1.74 as=3.48 pd=12.58 ps=25.16
 .ends gm_lin_n_open
 
-.subckt gm_lin_p_open in aux ref out nb vdd vddi vss ncas sum1 gate1 sumc gatec
+.subckt gm_lin_p_open in aux ref out nb vdd vddi vss ncas pcas sum1 gate1 sumc gatec
 xamp1   in  sum1 gate1 amp1 tap1 vddi vss inv_amp_1
 xampc   aux sumc gatec ampc tapc vddi vss inv_amp_c
-xu1     ref  tap1 out nb vdd vss ncas unit_gm
-xu2     ref  tap1 out nb vdd vss ncas unit_gm
-xu3     tapc ref  out nb vdd vss ncas unit_gm
+xu1     ref  tap1 out nb vdd vss ncas pcas unit_gm
+xu2     ref  tap1 out nb vdd vss ncas pcas unit_gm
+xu3     tapc ref  out nb vdd vss ncas pcas unit_gm
 xdum    ref tapc ref ref sky130_fd_pr__nfet_01v8_lvt L=0.5 W=12 nf=2
 +       ad=1.74 as=3.48 pd=12.58 ps=25.16
 .ends gm_lin_p_open
@@ -67,12 +67,12 @@ rsrc    src in 50
 * bias and signal ground
 xbias   iref nb nbf pd vdd vddi 0 bias
 xvm     vm vddi 0 vm_replica
-xcas    ncas vm nb vdd 0 cas_bias
+xcas    ncas vm nb vdd 0 pcas cas_bias
 
 * integrating capacitors
 xc1     in x  sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-xc2     ylead 0 sky130_fd_pr__cap_mim_m3_1 W=61.5 L=61.5 MF=1
-xrlead  y ylead 0 sky130_fd_pr__res_high_po W=5.73 L=4
+xc2     ylead 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
+xrlead  y ylead 0 sky130_fd_pr__res_high_po W=5.73 L=16
 
 * buffers
 xbufa   x ba_fb ba nbf vdd 0 buf
@@ -80,9 +80,9 @@ xbufb   y bb_fb bb nbf vdd 0 buf
 xbufc   x bc_fb bc nbf vdd 0 buf
 
 * transconductors
-xga     ba ba vm y nb vdd vddi 0 ncas ga1_sum ga1_gate gac_sum gac_gate gm_lin_n_open
-xgb     bb bb vm x nb vdd vddi 0 ncas gb1_sum gb1_gate gbc_sum gbc_gate gm_lin_p_open
-xgc     bc bc vm x nb vdd vddi 0 ncas gc1_sum gc1_gate gcc_sum gcc_gate gm_lin_n_open
+xga     ba ba vm y nb vdd vddi 0 ncas pcas ga1_sum ga1_gate gac_sum gac_gate gm_lin_n_open
+xgb     bb bb vm x nb vdd vddi 0 ncas pcas gb1_sum gb1_gate gbc_sum gbc_gate gm_lin_p_open
+xgc     bc bc vm x nb vdd vddi 0 ncas pcas gc1_sum gc1_gate gcc_sum gcc_gate gm_lin_n_open
 
 * hold and output
 xhold   x y vm hold vdd 0 hold_sw

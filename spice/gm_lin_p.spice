@@ -5,18 +5,18 @@
 * -10/8 tap on its inp gate, so the cubic terms cancel and
 * iout = +0.375 gm vin.
 
-.subckt gm_lin_p in aux ref out nb vdd vddi vss ncas
+.subckt gm_lin_p in aux ref out nb vdd vddi vss ncas pcas
 
 * amplifiers
 xamp1   in  sum1 sum1 amp1 tap1 vddi vss inv_amp_1
 xampc   aux sumc sumc ampc tapc vddi vss inv_amp_c
 
 * main path
-xu1     ref  tap1 out nb vdd vss ncas unit_gm
-xu2     ref  tap1 out nb vdd vss ncas unit_gm
+xu1     ref  tap1 out nb vdd vss ncas pcas unit_gm
+xu2     ref  tap1 out nb vdd vss ncas pcas unit_gm
 
 * cancelling path
-xu3     tapc ref  out nb vdd vss ncas unit_gm
+xu3     tapc ref  out nb vdd vss ncas pcas unit_gm
 
 * tap load trim
 * The -1 tap sees 2 units and two gates, the other 2.5 units and one gate.

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -10 80 110 {}
+B 4 -80 -10 80 130 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=ncas dir=inout}
 L 4 -100 10 -80 10 {}
 T {ncas} -75 4 0 0 0.2 0.2 {}
@@ -23,5 +23,8 @@ T {vdd} -75 64 0 0 0.2 0.2 {}
 B 5 -102.5 87.5 -97.5 92.5 {name=vss dir=inout}
 L 4 -100 90 -80 90 {}
 T {vss} -75 84 0 0 0.2 0.2 {}
-T {@symname} -75 120 0 0 0.2 0.2 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=pcas dir=inout}
+L 4 -100 110 -80 110 {}
+T {pcas} -75 104 0 0 0.2 0.2 {}
+T {@symname} -75 140 0 0 0.2 0.2 {}
 T {@name} -75 -30 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -10 80 150 {}
+B 4 -80 -10 80 170 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=inp dir=inout}
 L 4 -100 10 -80 10 {}
 T {inp} -75 4 0 0 0.2 0.2 {}
@@ -29,5 +29,8 @@ T {vss} -75 104 0 0 0.2 0.2 {}
 B 5 -102.5 127.5 -97.5 132.5 {name=ncas dir=inout}
 L 4 -100 130 -80 130 {}
 T {ncas} -75 124 0 0 0.2 0.2 {}
-T {@symname} -75 160 0 0 0.2 0.2 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=pcas dir=inout}
+L 4 -100 150 -80 150 {}
+T {pcas} -75 144 0 0 0.2 0.2 {}
+T {@symname} -75 180 0 0 0.2 0.2 {}
 T {@name} -75 -30 0 0 0.2 0.2 {}
