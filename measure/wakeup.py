@@ -77,13 +77,14 @@ def main(argv):
                     "after 'linearize'. Bare file names are taken from "
                     "$SIGNOFF_DIR when it is set.",
         epilog="Each --run LABEL=OUT,WAKE,HOLD prints wakeup_LABEL_us and "
-               "hold_feedthrough_LABEL_db; wakeup_us is the largest time.")
+               "hold_feedthrough_LABEL_db; wakeup_us is the largest time and "
+               "hold_feedthrough_db the largest feedthrough.")
     parser.add_argument("--run", action="append", required=True, metavar="LABEL=OUT,WAKE,HOLD")
     parser.add_argument("--tone", type=float, required=True, help="probe tone, Hz")
     parser.add_argument("--tolerance", type=float, default=0.01, help="share of the final amplitude")
     options = parser.parse_args(argv)
 
-    figures, times = [], []
+    figures, times, feedthroughs = [], [], []
     for run_text in options.run:
         label, _, files = run_text.partition("=")
         names = files.split(",")
@@ -95,9 +96,11 @@ def main(argv):
         except MeasureError as error:
             raise MeasureError(f"{label}: {error}") from None
         times.append(result["wakeup_s"])
+        feedthroughs.append(result["hold_feedthrough_db"])
         figures += [(f"wakeup_{label}_us", figure(result["wakeup_s"] * 1e6, 4)),
                     (f"hold_feedthrough_{label}_db", figure(result["hold_feedthrough_db"], 2))]
     figures.append(("wakeup_us", figure(max(times) * 1e6, 4)))
+    figures.append(("hold_feedthrough_db", figure(max(feedthroughs), 2)))
     return figures
 
 

@@ -155,6 +155,7 @@ CASE_LIST = {
     "empty.txt":            list,
     "wake_out_fast.txt":    lambda: wake_output(0.3e-6),
     "wake_out_slow.txt":    lambda: wake_output(0.6e-6),
+    "wake_out_leaky.txt":   lambda: wake_output(0.3e-6, leak=10 ** (-30 / 20)),
     "wake_wake.txt":        lambda: control(WAKE_AT, rising=True),
     "wake_hold.txt":        lambda: control(RELEASE_AT, rising=False),
     "reject_source.txt":    lambda: two_band(0.1, 0.1),

@@ -87,6 +87,34 @@ def test_wakeup_wrong_tone_fails():
 
 
 # --------------------------------------------------------------------------
+#  Feedthrough in HOLD
+# --------------------------------------------------------------------------
+@pytest.mark.parametrize("name, expected", [("wake_out_fast.txt", -40), ("wake_out_leaky.txt", -30)])
+def test_feedthrough_known(name, expected):
+    result = wakeup(record(name), record("wake_wake.txt"), record("wake_hold.txt"), 10e6, 0.01)
+    assert result["hold_feedthrough_db"] == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("first, second", [("wake_out_fast.txt", "wake_out_leaky.txt"),
+                                           ("wake_out_leaky.txt", "wake_out_fast.txt")])
+def test_feedthrough_cli_takes_the_worst(first, second):
+    result = figures(cli("measure.wakeup", "--tone", "10e6",
+                         "--run", f"a={first},wake_wake.txt,wake_hold.txt",
+                         "--run", f"b={second},wake_wake.txt,wake_hold.txt"))
+    assert result["hold_feedthrough_a_db"] != result["hold_feedthrough_b_db"]
+    assert result["hold_feedthrough_db"] == max(result["hold_feedthrough_a_db"], result["hold_feedthrough_b_db"])
+    assert result["hold_feedthrough_db"] == pytest.approx(-30, abs=0.1)
+
+
+@pytest.mark.parametrize("second", ["missing.txt", "garbled.txt", "empty.txt"])
+def test_feedthrough_no_figure_when_a_run_fails(second):
+    result = cli("measure.wakeup", "--tone", "10e6",
+                 "--run", "a=wake_out_leaky.txt,wake_wake.txt,wake_hold.txt",
+                 "--run", f"b={second},wake_wake.txt,wake_hold.txt")
+    assert result.returncode != 0 and result.stdout == "" and result.stderr.count("\n") == 1
+
+
+# --------------------------------------------------------------------------
 #  Rejection
 # --------------------------------------------------------------------------
 def test_rejection_known():

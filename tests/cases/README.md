@@ -33,12 +33,13 @@ The responses are the ideal high-pass in dB on the grid of `ac dec 40 100k 100me
 
 ## 3. Wake-up and rejection records
 
-These records are sampled every 5 ns. The wake-up output carries a 10 MHz tone on 0.97 V at 1% of its final 0.1 V amplitude while HOLD is high, and from the HOLD release at 2.2 us its envelope rises as 1 - 0.99 exp(-t/tau), so it is within 1% of final tau ln(99) later. WAKE rises at 0.5 us. The rejection records carry a 10 MHz and a 0.4 MHz tone.
+These records are sampled every 5 ns. The wake-up output carries a 10 MHz tone on 0.97 V at 1% of its final 0.1 V amplitude while HOLD is high (3.16%, or -30 dB, in wake_out_leaky.txt), and from the HOLD release at 2.2 us its envelope rises as 1 - 0.99 exp(-t/tau), so it is within 1% of final tau ln(99) later. WAKE rises at 0.5 us. The rejection records carry a 10 MHz and a 0.4 MHz tone.
 
 | File                | Content                                               |
 |---------------------|-------------------------------------------------------|
 | wake_out_fast.txt   | envelope with tau = 0.3 us, 8 us long                 |
 | wake_out_slow.txt   | envelope with tau = 0.6 us, 8 us long                 |
+| wake_out_leaky.txt  | envelope with tau = 0.3 us, -30 dB during HOLD        |
 | wake_wake.txt       | WAKE, 0 to 1.8 V at 0.5 us                            |
 | wake_hold.txt       | HOLD, 1.8 to 0 V at 2.2 us                            |
 | reject_source.txt   | 0.1 V at 10 MHz and 0.1 V at 0.4 MHz                  |
