@@ -68,7 +68,8 @@ print iref_ua
 
 * two tones, 2 us to settle and a 2 us window
 tran 0.5n 4u 0 0.5n
-linearize v(out)
+linearize v(out) v(xdut.x)
 wrdata im3.txt v(out)
+wrdata im3_x.txt v(xdut.x)
 .endc
 .end
