@@ -43,7 +43,8 @@ BLK_CORNERS := \
   slow_cold,ss,high,1.62,-40,0.97 \
   slow_cold_vm_high,ss,high,1.62,-40,1.05 \
   fast_hot,ff,low,1.98,85,1.4 \
-  ff_low_vdd,ff,low,1.62,85,1.1
+  ff_low_vdd,ff,low,1.62,85,1.1 \
+  ss_hot,ss,high,1.62,85,1.09
 
 BLK_BENCHES := blk_buf blk_out_sf blk_stability_buffers
 BLK_CELLS   := $(XSCHEM_OUT)/buf.spice $(XSCHEM_OUT)/out_sf.spice

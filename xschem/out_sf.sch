@@ -34,8 +34,8 @@ C {lab_pin.sym} -280 -250 0 1 {name=l11 sig_type=std_logic lab=vdd}
 T {source reference: regular PMOS, because an lvt source of this width leaks 170 nA in power-down at fast_hot} -180 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -250 0 0 {name=M4
 L=0.5
-W=136
-nf=34
+W=204
+nf=51
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -50,7 +50,7 @@ C {lab_pin.sym} 320 -220 0 1 {name=l12 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 280 -250 0 0 {name=l13 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 320 -280 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 -250 0 1 {name=l15 sig_type=std_logic lab=vdd}
-T {drain source: 17 x M5, 170 uA, L = 0.5 keeps its gate pole above 20 MHz, so the gain stays flat} 420 -290 0 0 0.2 0.2 {}
+T {drain source: 25.5 x M5, 255 uA, so that M1 and M2 run at 1.5 times the plain FVF current; L = 0.5 keeps its gate pole above 20 MHz, so the gain stays flat} 420 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=M6
 L=1
 W=2
@@ -90,9 +90,9 @@ C {lab_pin.sym} 320 -30 0 1 {name=l22 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 320 0 0 1 {name=l23 sig_type=std_logic lab=vdd}
 T {level device: holds n1 one VSG above out, so M1 works at constant VDS, body on VDD adds margin at ff 85 C} 420 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 250 0 0 {name=M1
-L=0.5
-W=56
-nf=8
+L=0.2
+W=36
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -107,7 +107,7 @@ C {lab_pin.sym} 320 220 0 1 {name=l24 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 280 250 0 0 {name=l25 sig_type=std_logic lab=in}
 C {lab_pin.sym} 320 280 0 1 {name=l26 sig_type=std_logic lab=out}
 C {lab_pin.sym} 320 250 0 1 {name=l27 sig_type=std_logic lab=out}
-T {follower: 140 uA at bootstrapped VDS, so its gds costs no gain, W = 56 keeps out 0.12 V above VSS at slow_cold} 420 210 0 0 0.2 0.2 {}
+T {follower: 225 uA at bootstrapped VDS, so its gds costs no gain; 36/0.2 keeps the gate area small, because behind the out_hold gate a larger one makes the loop ring and its gate current distorts; out stays 0.1 V above VSS at slow_cold} 420 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 250 0 0 {name=M2
 L=0.5
 W=80
@@ -126,7 +126,7 @@ C {lab_pin.sym} 920 220 0 1 {name=l28 sig_type=std_logic lab=out}
 C {lab_pin.sym} 880 250 0 0 {name=l29 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 920 280 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 250 0 1 {name=l31 sig_type=std_logic lab=vss}
-T {shunt: 130 uA (91 uA at 7 uA NBF) against the 59 uA peak load current, lvt keeps sense low for M3 headroom} 1020 210 0 0 0.2 0.2 {}
+T {shunt: 215 uA (150 uA at 7 uA NBF) against the 59 uA peak load current, because the sense swing that M2 needs leaks to OUT through the loop; lvt keeps sense low for M3 headroom} 1020 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=M7
 L=1
 W=6
