@@ -67,6 +67,7 @@ rsrc    src in 50
 * bias and signal ground
 xbias   iref nb nbf pd vdd vddi 0 bias
 xvm     vm vddi 0 vm_replica
+xvmh    vmh vddi 0 vm_replica
 xcas    ncas vm nb vdd 0 cas_bias
 
 * integrating capacitors
@@ -85,8 +86,9 @@ xgb     bb bb vm x nb vdd vddi 0 ncas gb1_sum gb1_gate gbc_sum gbc_gate gm_lin_p
 xgc     bc bc vm x nb vdd vddi 0 ncas gc1_sum gc1_gate gcc_sum gcc_gate gm_lin_n_open
 
 * hold and output
-xhold   x y vm hold vdd 0 hold_sw
-xout    x out nbf vdd 0 os_sense os_gate out_sf
+xhold   x y vmh hold vdd 0 hold_sw
+xohold  x sfin vm hold vdd 0 out_hold
+xout    sfin out nbf vdd 0 os_sense os_gate out_sf
 
 * estimated wire loads
 cwx     x 0 10f

@@ -46,8 +46,9 @@ BLK_CORNERS := \
   ff_low_vdd,ff,low,1.62,85,1.1 \
   ss_hot,ss,high,1.62,85,1.09
 
-BLK_BENCHES := blk_buf blk_out_sf blk_stability_buffers
-BLK_CELLS   := $(XSCHEM_OUT)/buf.spice $(XSCHEM_OUT)/out_sf.spice
+BLK_BENCHES := blk_buf blk_out_sf blk_stability_buffers blk_out_hold
+BLK_CELLS   := $(XSCHEM_OUT)/buf.spice $(XSCHEM_OUT)/out_sf.spice $(XSCHEM_OUT)/out_hold.spice \
+               $(XSCHEM_OUT)/hold_sw.spice
 BLK_OUT     := build/blk
 KIT_MODELS   = $(PDK_ROOT)/sky130A/libs.tech/combined
 

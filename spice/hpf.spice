@@ -12,6 +12,7 @@
 * bias and signal ground
 xbias   iref nb nbf pd vdd vddi vss bias
 xvm     vm vddi vss vm_replica
+xvmh    vmh vddi vss vm_replica
 xcas    ncas vm nb vdd vss cas_bias
 
 * integrating capacitors
@@ -36,8 +37,12 @@ xgb     bb bb vm x nb vdd vddi vss ncas gm_lin_p
 xgc     bc bc vm x nb vdd vddi vss ncas gm_lin_n
 
 * hold and output
-xhold   x y vm hold vdd vss hold_sw
-xout    x out nbf vdd vss osense osense out_sf
+* hold_sw ties X and Y to VMH, a replica that nothing else uses, because
+* during HOLD C1 drives its whole input current into that node. out_hold
+* parts out_sf from X and holds its input at VM, so OUT stays quiet.
+xhold   x y vmh hold vdd vss hold_sw
+xohold  x sfin vm hold vdd vss out_hold
+xout    sfin out nbf vdd vss osense osense out_sf
 
 * estimated wire loads
 cwx     x vss 10f

@@ -14,9 +14,9 @@ T {x} -75 4 0 0 0.2 0.2 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=y dir=inout}
 L 4 -100 30 -80 30 {}
 T {y} -75 24 0 0 0.2 0.2 {}
-B 5 -102.5 47.5 -97.5 52.5 {name=vm dir=inout}
+B 5 -102.5 47.5 -97.5 52.5 {name=vmh dir=inout}
 L 4 -100 50 -80 50 {}
-T {vm} -75 44 0 0 0.2 0.2 {}
+T {vmh} -75 44 0 0 0.2 0.2 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=hold dir=inout}
 L 4 -100 70 -80 70 {}
 T {hold} -75 64 0 0 0.2 0.2 {}
