@@ -50,7 +50,7 @@ C {lab_pin.sym} 320 -220 0 1 {name=l12 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 280 -250 0 0 {name=l13 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 320 -280 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 -250 0 1 {name=l15 sig_type=std_logic lab=vdd}
-T {drain source: 25.5 x M5, 255 uA, so that M1 and M2 run at 1.5 times the plain FVF current; L = 0.5 keeps its gate pole above 20 MHz, so the gain stays flat} 420 -290 0 0 0.2 0.2 {}
+T {drain source: 25.5 x M5, 255 uA at 10 uA NBF, sized for the IM3 at 7 uA NBF; L = 0.5 keeps its gate pole above 20 MHz, so the gain stays flat} 420 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=M6
 L=1
 W=2
