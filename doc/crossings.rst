@@ -44,9 +44,46 @@ fast_hot misses before VDDI was lowered, and the lowered VDDI does not
 help at 1.62 V, where the inverters draw little current. The make target
 stopped after tune, and im3 was run by hand with the same command.
 
-2. Not run
+2. Hold path at two supply crossings
+------------------------------------
+
+After the hold path and the out_sf change went in, wakeup and im3 were run
+at ff_lv_hot (ff, 1.62 V, 85 C, passives low) and ss_hot (ss, 1.62 V,
+85 C, passives high), with these corners appended to a copy of
+signoff/hpf.toml under build/crossings. The results are listed below.
+out_sf's own IM3 is OUT less the gain times X at each product, from the
+records of the same im3 run, and includes the out_hold gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff_lv_hot
+     - ss_hot
+   * - wakeup_us
+     - 2.70 us, met
+     - 2.60 us, met
+   * - hold_feedthrough_db
+     - -42.7 dB, met
+     - -37.6 dB, met
+   * - im3_dbc at OUT
+     - -37.8 dBc, missed
+     - -43.4 dBc, missed
+   * - im3_x_dbc at X
+     - -37.7 dBc
+     - -42.9 dBc
+   * - out_sf's own IM3
+     - -71.6 dBc
+     - -65.9 dBc
+
+Both misses are set at X by the transconductors. At ss_hot OUT read -44.2
+dBc before the change, because the distortion of the old out_sf, -54 dBc
+there, partly cancelled that of X.
+
+3. Not run
 ----------
 
 Slow and cold is the slow_cold corner and runs in CI. The crossings of
 passives against transistors (ss with resistors and capacitors low, ff
-with them high) need corners of their own and were not run.
+with them high) need corners of their own and were not run, apart from
+the two runs above.

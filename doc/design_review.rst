@@ -12,7 +12,9 @@ The plan was reviewed before design work by reading and hand calculation,
 and a second reading added three cases. Each case that held is entered
 below with its severity, the fix and the run that covers it. Unless a row
 says otherwise, its figures come from ``signoff run signoff/hpf.toml`` on
-the schematic netlists, the run whose table is in the README.
+the schematic netlists, the run whose table is in the README. Rows R4, R7
+and S2 were rerun bench by bench with ``signoff sim`` after the hold path
+and the out_sf change went in.
 
 The table lists every case.
 
@@ -49,13 +51,16 @@ The table lists every case.
      - pd at fast_hot with CLK running: 0.71 uA. The routed sequencer
        at transistor level is not in the deck yet (seq_flow pending).
    * - R4
-     - Regular hold switches do not conduct when slow and cold.
+     - Regular hold switches do not conduct when slow and cold, and
+       switches to VM cannot silence OUT, because C1 drives its whole
+       input current through VM.
      - high
-     - lvt transmission gates, W = 20 um.
-     - wakeup prints OUT's 10 MHz feedthrough in the last 0.5 us of
-       HOLD: -9.1 to -3.5 dB of the final tone over the corners. VM's
-       impedance at 10 MHz sets it, so HOLD keeps the integrators from
-       drifting but does not silence an in-band tone. Open, no limit.
+     - lvt transmission gates, W = 20 um, to VMH, a second replica;
+       out_hold parts out_sf from X and holds its input at VM through
+       a 0.9 MHz low-pass.
+     - hold_feedthrough (wakeup bench): -41.7 dB at tt, -42.3 dB at
+       slow_cold, -41.9 dB at fast_hot, and -42.7 and -37.6 dB at the
+       ff_lv_hot and ss_hot crossings. Met.
    * - R5
      - The reference current kept flowing in power-down.
      - high
@@ -76,7 +81,8 @@ The table lists every case.
      - Short-L mirrors without source resistors; out_sf input
        bootstrapped (1.4 fF).
      - tune prints an estimate of the X capacitance from two AC points:
-       0.06 pF at tt, 0.14 pF at slow_cold.
+       0.08 pF at tt, 0.18 pF at slow_cold, of which out_hold adds
+       20 fF (blk_out_hold).
    * - R8
      - The block diagram shorted X to Y.
      - high
@@ -106,8 +112,9 @@ The table lists every case.
      - high
      - Every filter bench loads OUT with a second section at the same
        setting; out_sf is a flipped voltage follower with a
-       bootstrapped drain (gain 1.007).
-     - tune gain errors at both settings: -0.005 and +0.15 dB at tt.
+       bootstrapped drain (gain 1.004), at 1.5 times the plain current
+       so that it adds at most -65 dBc.
+     - tune gain errors at both settings: -0.05 and +0.12 dB at tt.
        Met at every corner.
    * - S3
      - A plain pair and mirror give about 10% output conductance, so Q

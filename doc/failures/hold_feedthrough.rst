@@ -16,3 +16,9 @@ HOLD is now -9 to -3.5 dB of the final tone over the corners (wakeup bench,
 schematic, CI run in the README). The rest is set by the impedance of VM
 at 10 MHz, and no limit applies to it. It is recorded as an open
 observation in the design review table, row R4.
+
+That observation is now closed by the hold path. hold_sw returns X and Y
+to VMH, a second replica that nothing else uses, and out_hold holds
+out_sf's input at VM. The feedthrough has its own row, hold_feedthrough,
+and the notes hold_vm_ripple and hold_input_floating give the two
+failures met on the way.

@@ -23,3 +23,7 @@ every row are those of the sign-off run in the README.
    peak_spread
    out_sf_flat_loss
    cosim_single_run
+   out_sf_load_distortion
+   hold_gate_follower_input
+   hold_vm_ripple
+   hold_input_floating

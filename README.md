@@ -6,11 +6,11 @@ This is the first whole filter on transistors, simulated from its schematics. It
 
 ## 1. Block diagram
 
-X and Y are separate nets. Gb and Gc deliver their current into X, Ga into Y, and out_sf reads X.
+X and Y are separate nets. Gb and Gc deliver their current into X, Ga into Y, and out_sf reads X through the series gate of out_hold.
 
 ```
          C1 (70 x 70 um MIM)
-  IN ---||--- X ----+------------+-------------+----> [out_sf] ---> OUT
+  IN ---||--- X ----+------------+-------------+--> [out_hold] --> [out_sf] --> OUT
                     |            |             ^
                  [buf_a]      [buf_c]          |  Gb and Gc outputs
                     |            |             |
@@ -21,7 +21,8 @@ X and Y are separate nets. Gb and Gc deliver their current into X, Ga into Y, an
   |
   300 ohm lead resistor, then C2 (61.5 x 61.5 um MIM) to VSS
 
-  hold_sw: X and Y to VM while HOLD      vm_replica: VM, 1.8 pF MIM
+  hold_sw: X and Y to VMH while HOLD     vm_replica: VM, and VMH for hold_sw alone, 1.8 pF MIM each
+  out_hold: out_sf's input parted from X and held at VM (through a 0.9 MHz low-pass) while HOLD
   bias: IREF switch and tail mirror (NB), NBF, VDDI header and drop, all gated by PD
   cas_bias: cascode gate NCAS, about VM + 0.25 V
   hpf_seq (SystemVerilog, gated clock, routed in sky130hd): CLK, RST_N, WAKE -> PD, HOLD, READY
@@ -39,7 +40,7 @@ The macro `hpf` (spice/hpf.spice) has the ports below.
 | out  | output | filtered output, drives the next section's input |
 | iref | input  | reference current sourced into the macro, 13.5 uA (1 MHz) to 85.9 uA (4 MHz) at tt |
 | pd   | input  | power-down, active high |
-| hold | input  | X and Y shorted to signal ground, active high |
+| hold | input  | X and Y tied to signal ground and OUT held at signal ground, active high |
 | vdd  | supply | 1.62 to 1.98 V |
 | vss  | supply | ground |
 
@@ -56,35 +57,36 @@ The sequencer `hpf_seq` (rtl/hpf_seq.sv) has the ports below.
 
 ## 3. Results
 
-The table gives every row of the specification with its limit, its figure at tt and at the worst corner, and its state. Every figure comes from `signoff run signoff/hpf.toml` on the schematic netlists (the extracted layout and the model do not exist yet), in a run of these sources on 2026-12-23. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low).
+The table gives every row of the specification with its limit, its figure at tt and at the worst corner, and its state. Every figure comes from signoff on the schematic netlists (the extracted layout and the model do not exist yet). The rows marked * were rerun bench by bench with `signoff sim` after the hold path and the out_sf change went in, and the others come from the whole run `signoff run signoff/hpf.toml` of the sources before them, on 2026-12-23. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low).
 
 | row | limit | tt | worst corner | view | state |
 |-----|-------|----|--------------|------|-------|
-| im3 | <= -44 dBc | -54.6 | -47.8 (fast_hot) | schematic | met on the schematic |
+| im3 * | <= -44 dBc | -54.7 | -49.3 (fast_hot) | schematic | met on the schematic |
 | im3_mismatch (16 samples, tt) | <= -44 dBc | -59.6 to -48.4 | -48.4 (sample 7) | schematic | met on the schematic |
-| im3_improvement (tt) | >= 15 dB | 20.3 | 20.3 | schematic | met on the schematic |
-| im3_stretch | <= -55 dBc | -54.6 | -47.8 (fast_hot) | schematic | stretch, unmet |
+| im3_improvement (tt) * | >= 15 dB | 20.2 | 20.2 | schematic | met on the schematic |
+| im3_stretch * | <= -55 dBc | -54.7 | -49.3 (fast_hot) | schematic | stretch, unmet |
 | amp_ratio | -2 to 2 % | -0.80 | +1.60 (slow_cold) | schematic | met |
-| fc_1mhz | 0.99 to 1.01 MHz | 1.000 | 1.000 (tt) | schematic | met |
-| fc_4mhz | 3.96 to 4.04 MHz | 4.003 | 4.003 (tt) | schematic | met |
-| gain_1mhz | -0.5 to 0.5 dB | -0.005 | +0.023 (slow_cold) | schematic | met |
-| peak_1mhz | -0.5 to 0.5 dB | -0.32 | -0.42 (slow_cold) | schematic | met |
-| gain_4mhz | -0.5 to 0.5 dB | +0.15 | +0.37 (slow_cold) | schematic | met |
-| peak_4mhz | -0.5 to 0.5 dB | +0.08 | +0.42 (slow_cold) | schematic | met |
+| fc_1mhz * | 0.99 to 1.01 MHz | 1.000 | 1.000 (tt) | schematic | met |
+| fc_4mhz * | 3.96 to 4.04 MHz | 4.003 | 4.003 (tt) | schematic | met |
+| gain_1mhz * | -0.5 to 0.5 dB | -0.049 | -0.065 (fast_hot) | schematic | met |
+| peak_1mhz * | -0.5 to 0.5 dB | -0.35 | -0.46 (slow_cold) | schematic | met |
+| gain_4mhz * | -0.5 to 0.5 dB | +0.12 | +0.35 (slow_cold) | schematic | met |
+| peak_4mhz * | -0.5 to 0.5 dB | +0.05 | +0.38 (slow_cold) | schematic | met |
 | noise_stretch (1 MHz setting) | <= 100 uVrms | 253 | 278 (slow_cold) | schematic, .noise | stretch, unmet |
-| power (tt) | <= 6 mW | 2.80 | 2.80 | schematic | met |
-| pd_current (fast_hot) | <= 2 uA | | 0.71 | schematic | met |
-| wakeup | <= 5 us | 2.60 | 2.70 (fast_hot) | schematic | met |
-| function_typical (tt) | >= 35 dB | 37.0 | 37.0 | schematic | met |
-| function | >= 35 dB | 37.0 | 36.2 (fast_hot) | schematic | met |
-| stability | >= 45 deg | 75.9 | 71.7 (fast_hot) | schematic | met |
-| startup | <= 10 us | 1.13 | 1.48 (slow_cold) | schematic | met |
+| power (tt) * | <= 6 mW | 2.99 | 2.99 | schematic | met |
+| pd_current (fast_hot) * | <= 2 uA | | 0.73 | schematic | met |
+| wakeup * | <= 5 us | 2.60 | 3.00 (fast_hot) | schematic | met |
+| hold_feedthrough (project row) * | <= -30 dB | -41.7 | -41.7 (tt) | schematic | met |
+| function_typical (tt) * | >= 35 dB | 37.0 | 37.0 | schematic | met |
+| function * | >= 35 dB | 37.0 | 36.4 (fast_hot) | schematic | met |
+| stability * | >= 45 deg | 74.2 | 69.9 (fast_hot) | schematic | met |
+| startup * | <= 10 us | 1.18 | 1.68 (slow_cold) | schematic | met |
 | model_im3 | -3 to 3 dB | | | | pending, model not built |
 | seq_bench, seq_reset (Icarus) | 0 failures, 0 unknowns | 0, 0 | | RTL | met |
 | seq_setup_slack, seq_hold_slack (routed, 5% derate) | >= 0 ns | 67.4, 0.155 | | routed sequencer | met |
 | seq_violations (routed) | 0 | 0 | | routed sequencer | met |
 
-The IM3 rows ask for the extracted transconductor, which is not drawn yet, so every IM3 figure above is from the schematic, and the rows marked met on the schematic are not signed off until the layout exists. Setup slack is timed at the kit's ss 100 C 1.60 V Liberty and hold slack at ff -40 C 1.95 V, both from the routed sequencer with its own extraction. The sequencer runs through d_cosim, which draws no supply current, so the power-down figure counts its kit drivers but not its flops. The noise figure is an estimate from .noise, and it includes the load section's noise.
+The IM3 rows ask for the extracted transconductor, which is not drawn yet, so every IM3 figure above is from the schematic, and the rows marked met on the schematic are not signed off until the layout exists. Setup slack is timed at the kit's ss 100 C 1.60 V Liberty and hold slack at ff -40 C 1.95 V, both from the routed sequencer with its own extraction. The sequencer runs through d_cosim, which draws no supply current, so the power-down figure counts its kit drivers but not its flops. The noise figure is an estimate from .noise, and it includes the load section's noise. The plots below are from the earlier whole run.
 
 The response at tt, from the same run, is shown below against the ideal response. Below about 1 MHz the 4 MHz setting falls at 20 dB a decade, because the output conductance of Ga puts a zero at gY / (2 pi C2).
 
@@ -113,7 +115,7 @@ The project needs these tools on the machine: ngspice 45 with XSPICE and its ivl
 
 | path | contents |
 |------|----------|
-| xschem/ | leaf cells as xschem schematics and symbols (inv_amp_1, inv_amp_c, vm_replica, unit_gm, cas_bias, buf, bias, out_sf, hold_sw) |
+| xschem/ | leaf cells as xschem schematics and symbols (inv_amp_1, inv_amp_c, vm_replica, unit_gm, cas_bias, buf, bias, out_sf, hold_sw, out_hold) |
 | spice/ | the levels above: gm_lin_n, gm_lin_p, hpf |
 | rtl/ | the sequencer |
 | benches/ | one ngspice deck per bench, the sequencer driver and the block benches |
