@@ -68,8 +68,10 @@ print iref_ua
 
 * two tones, 2 us to settle and a 2 us window
 tran 0.5n 4u 0 0.5n
-linearize v(out) v(xdut.x)
+linearize v(out) v(xdut.x) v(xdut.vm) v(xdut.vmh)
 wrdata im3.txt v(out)
 wrdata im3_x.txt v(xdut.x)
+wrdata im3_vm.txt v(xdut.vm)
+wrdata im3_vmh.txt v(xdut.vmh)
 .endc
 .end

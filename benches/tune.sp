@@ -105,6 +105,24 @@ let tail_margin_v = min(tail_margin_v, @m.xdut.xgc.xu2.xm5.msky130_fd_pr__nfet_0
 let tail_margin_v = min(tail_margin_v, @m.xdut.xgc.xu3.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgc.xu3.xm5.msky130_fd_pr__nfet_01v8[vdsat])
 print tail_margin_v
 
+* room over X: both pfets of every unit on X, at X's own level
+let x_offset_mv = (v(xdut.x) - v(xdut.vm)) * 1e3
+let vddi_v = v(xdut.vddi)
+let mirror_margin_v = 10
+let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgb.xu1.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgb.xu1.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgb.xu1.xm4c.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgb.xu1.xm4c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgb.xu2.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgb.xu2.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgb.xu2.xm4c.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgb.xu2.xm4c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgb.xu3.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgb.xu3.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgb.xu3.xm4c.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgb.xu3.xm4c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgc.xu1.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgc.xu1.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgc.xu1.xm4c.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgc.xu1.xm4c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgc.xu2.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgc.xu2.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgc.xu2.xm4c.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgc.xu2.xm4c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgc.xu3.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgc.xu3.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgc.xu3.xm4c.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgc.xu3.xm4c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+print x_offset_mv vddi_v mirror_margin_v
+
 * X capacitance and IN to Y shape, 4 MHz setting
 ac dec 40 1e5 2e8
 let ratio = real(v(in) / v(xdut.x))
