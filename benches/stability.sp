@@ -1,4 +1,4 @@
-* stability: loop gain of the inverter amplifiers and buffers by double injection
+* stability: loop gain of the amplifiers, buffers and VDDI regulator by double injection
 * ==========================================================================
 *  stability.sp  --  phase margin of every feedback amplifier
 * ==========================================================================
@@ -65,7 +65,8 @@ rsrc    src in 50
 * loop opened, so each one sees the loads and bias of the real section.
 
 * bias and signal ground
-xbias   iref nb nbf pd vdd vddi 0 bias
+xbias   iref nb nbf pd vdd 0 bias
+xreg    vm_reg vddi pd vdd 0 vddi_reg
 xvm     vm vddi 0 vm_replica
 xcas    ncas vm nb vdd 0 cas_bias
 
@@ -125,24 +126,28 @@ ii_bc   0 bc dc 0 ac 0
 vi_os   os_gate os_sense dc 0 ac 0
 ii_os   0 os_sense dc 0 ac 0
 
+* The regulator loop opens between VM and the error amplifier's input.
+vi_reg  vm_reg vm dc 0 ac 0
+ii_reg  0 vm dc 0 ac 0
+
 .control
 set num_threads=1
 
 * Loop k is opened between forward node fwds[k] and return node rets[k].
-* Kinds: 1 inv_amp_1, 2 inv_amp_c, 3 buf, 4 out_sf.
-set loops = ( ga1 gac gb1 gbc gc1 gcc ba bb bc os )
-set fwds  = ( ga1_gate gac_gate gb1_gate gbc_gate gc1_gate gcc_gate ba_fb bb_fb bc_fb os_gate )
-set rets  = ( ga1_sum gac_sum gb1_sum gbc_sum gc1_sum gcc_sum ba bb bc os_sense )
-set kinds = ( 1 2 1 2 1 2 3 3 3 4 )
-let pm_least = vector(4) * 0 + 1000
-let ugf_least = vector(4) * 0
+* Kinds: 1 inv_amp_1, 2 inv_amp_c, 3 buf, 4 out_sf, 5 vddi_reg.
+set loops = ( ga1 gac gb1 gbc gc1 gcc ba bb bc os reg )
+set fwds  = ( ga1_gate gac_gate gb1_gate gbc_gate gc1_gate gcc_gate ba_fb bb_fb bc_fb os_gate vm_reg )
+set rets  = ( ga1_sum gac_sum gb1_sum gbc_sum gc1_sum gcc_sum ba bb bc os_sense vm )
+set kinds = ( 1 2 1 2 1 2 3 3 3 4 5 )
+let pm_least = vector(5) * 0 + 1000
+let ugf_least = vector(5) * 0
 
 foreach setting 75u 11u
   alterparam iref = $setting
   reset
 
   let index = 0
-  repeat 10
+  repeat 11
     let index = index + 1
     set index = "$&index"
     set loop = $loops[$index]
@@ -212,11 +217,13 @@ let pm_inv_amp_1_deg = pm_least[0]
 let pm_inv_amp_c_deg = pm_least[1]
 let pm_buf_deg = pm_least[2]
 let pm_out_sf_deg = pm_least[3]
+let pm_vddi_reg_deg = pm_least[4]
 let pm_min_deg = vecmin(pm_least)
 let ugf_inv_amp_1_mhz = ugf_least[0]
 let ugf_inv_amp_c_mhz = ugf_least[1]
 let ugf_buf_mhz = ugf_least[2]
 let ugf_out_sf_mhz = ugf_least[3]
+let ugf_vddi_reg_mhz = ugf_least[4]
 print pm_inv_amp_1_deg
 print ugf_inv_amp_1_mhz
 print pm_inv_amp_c_deg
@@ -225,6 +232,8 @@ print pm_buf_deg
 print ugf_buf_mhz
 print pm_out_sf_deg
 print ugf_out_sf_mhz
+print pm_vddi_reg_deg
+print ugf_vddi_reg_mhz
 print pm_min_deg
 .endc
 .end

@@ -10,7 +10,8 @@
 .subckt hpf in out iref pd hold vdd vss
 
 * bias and signal ground
-xbias   iref nb nbf pd vdd vddi vss bias
+xbias   iref nb nbf pd vdd vss bias
+xreg    vm vddi pd vdd vss vddi_reg
 xvm     vm vddi vss vm_replica
 xcas    ncas vm nb vdd vss cas_bias
 

@@ -9,8 +9,7 @@ C {devices/iopin.sym} -400 -180 0 0 {name=p2 lab=nb}
 C {devices/iopin.sym} -400 -160 0 0 {name=p3 lab=nbf}
 C {devices/iopin.sym} -400 -140 0 0 {name=p4 lab=pd}
 C {devices/iopin.sym} -400 -120 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=vddi}
-C {devices/iopin.sym} -400 -80 0 0 {name=p7 lab=vss}
+C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mi1
 L=0.15
 W=0.42
@@ -106,10 +105,10 @@ C {devices/lab_pin.sym} 1180 0 0 1 {name=l18 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {NB to VSS in power-down} 1140 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=Mh
+C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=Mpf
 L=0.35
-W=200
-nf=20
+W=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -120,36 +119,22 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 250 0 0 {name=l21 sig_type=std_logic lab=vddh}
+C {devices/lab_pin.sym} 20 250 0 0 {name=l21 sig_type=std_logic lab=nbft}
 C {devices/lab_pin.sym} -20 220 0 1 {name=l22 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {VDDI header: L=0.35 leaks pA where L=0.15 leaks 9 uA at fast_hot; 17 mV at 0.55 mA} -60 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 220 0 0 {name=Rdrop
-W=5.73
-L=6.5
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 300 250 0 0 {name=l25 sig_type=std_logic lab=vddi}
-C {devices/lab_pin.sym} 300 190 0 0 {name=l26 sig_type=std_logic lab=vddh}
-C {devices/lab_pin.sym} 280 220 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {410 ohm: VDDI falls with the inverters' current, which is largest fast and hot, so VM stays under VDD - 0.5 V} 240 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 220 0 0 {name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 190 0 0 {name=l28 sig_type=std_logic lab=vddi}
-C {devices/lab_pin.sym} 600 250 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {1.8 pF so the amplifiers share no signal through Rdrop} 540 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 220 0 0 {name=Rf
+T {opens Rf in power-down; L=0.35 for leakage} -60 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 220 0 0 {name=Rf
 W=0.69
-L=200
+L=221
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 900 250 0 0 {name=l30 sig_type=std_logic lab=nbf}
-C {devices/lab_pin.sym} 900 190 0 0 {name=l31 sig_type=std_logic lab=vddi}
-C {devices/lab_pin.sym} 880 220 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {about 100 kohm: 10 uA into Mf} 840 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 220 0 0 {name=Mf
+C {devices/lab_pin.sym} 300 250 0 0 {name=l25 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 300 190 0 0 {name=l26 sig_type=std_logic lab=nbft}
+C {devices/lab_pin.sym} 280 220 0 1 {name=l27 sig_type=std_logic lab=vss}
+T {105 kohm from VDD: 9.4 uA into Mf at tt, as from VDDI before the regulator} 240 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 220 0 0 {name=Mf
 L=1
 W=2
 nf=1
@@ -163,12 +148,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 190 0 0 {name=l33 sig_type=std_logic lab=nbf}
-C {devices/lab_pin.sym} 1180 220 0 1 {name=l34 sig_type=std_logic lab=nbf}
-C {devices/lab_pin.sym} 1220 250 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 220 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {NBF unit diode, 10 uA} 1140 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=Mpdf
+C {devices/lab_pin.sym} 620 190 0 0 {name=l28 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 580 220 0 1 {name=l29 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 620 250 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 220 0 0 {name=l31 sig_type=std_logic lab=vss}
+T {NBF unit diode, 10 uA} 540 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 220 0 0 {name=Mpdf
 L=0.15
 W=1
 nf=1
@@ -182,25 +167,25 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 410 0 0 {name=l37 sig_type=std_logic lab=nbf}
-C {devices/lab_pin.sym} -20 440 0 1 {name=l38 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 440 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {NBF to VSS in power-down} -60 485 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 440 0 0 {name=Cw1
+C {devices/lab_pin.sym} 920 190 0 0 {name=l32 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 880 220 0 1 {name=l33 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 920 250 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 220 0 0 {name=l35 sig_type=std_logic lab=vss}
+T {NBF to VSS in power-down} 840 265 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 220 0 0 {name=Cw1
 m=1
 value=2f
 footprint=1206
 device="estimated wire load"}
-C {devices/lab_pin.sym} 300 410 0 0 {name=l41 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 300 470 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {estimated wire load} 240 485 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 440 0 0 {name=Cw2
+C {devices/lab_pin.sym} 1200 190 0 0 {name=l36 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 1200 250 0 0 {name=l37 sig_type=std_logic lab=vss}
+T {estimated wire load} 1140 265 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 440 0 0 {name=Cw2
 m=1
 value=5f
 footprint=1206
 device="estimated wire load"}
-C {devices/lab_pin.sym} 600 410 0 0 {name=l43 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 600 470 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {estimated wire load} 540 485 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 410 0 0 {name=l38 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 0 470 0 0 {name=l39 sig_type=std_logic lab=vss}
+T {estimated wire load} -60 485 0 0 0.2 0.2 {}
 T {bias.sch  --  tail mirror, buffer bias, power-down gating} -400 680 0 0 0.3 0.3 {}

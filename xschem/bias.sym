@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -10 80 150 {}
+B 4 -80 -10 80 130 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=iref dir=inout}
 L 4 -100 10 -80 10 {}
 T {iref} -75 4 0 0 0.2 0.2 {}
@@ -23,11 +23,8 @@ T {pd} -75 64 0 0 0.2 0.2 {}
 B 5 -102.5 87.5 -97.5 92.5 {name=vdd dir=inout}
 L 4 -100 90 -80 90 {}
 T {vdd} -75 84 0 0 0.2 0.2 {}
-B 5 -102.5 107.5 -97.5 112.5 {name=vddi dir=inout}
+B 5 -102.5 107.5 -97.5 112.5 {name=vss dir=inout}
 L 4 -100 110 -80 110 {}
-T {vddi} -75 104 0 0 0.2 0.2 {}
-B 5 -102.5 127.5 -97.5 132.5 {name=vss dir=inout}
-L 4 -100 130 -80 130 {}
-T {vss} -75 124 0 0 0.2 0.2 {}
-T {@symname} -75 160 0 0 0.2 0.2 {}
+T {vss} -75 104 0 0 0.2 0.2 {}
+T {@symname} -75 140 0 0 0.2 0.2 {}
 T {@name} -75 -30 0 0 0.2 0.2 {}
