@@ -155,17 +155,23 @@ foreach setting 75u 11u
     set ret = $rets[$index]
     set kind = $kinds[$index]
 
+    * The regulator's loop crosses over near 1 MHz, so its sweep starts lower.
+    set fstart = 1e5
+    if $kind = 5
+      set fstart = 1e2
+    end
+
     * voltage injection
     alter vi_$loop ac = 1
     alter ii_$loop ac = 0
-    ac dec 20 1e5 1e10
+    ac dec 20 $fstart 1e10
     let tv = -v($ret) / v($fwd)
     set first = $curplot
 
     * current injection
     alter vi_$loop ac = 0
     alter ii_$loop ac = 1
-    ac dec 20 1e5 1e10
+    ac dec 20 $fstart 1e10
     alter ii_$loop ac = 0
     let iforward = -i(vi_$loop)
     let ti = (1 - iforward) / iforward
@@ -198,6 +204,15 @@ foreach setting 75u 11u
         let phase_ugf = phase_ugf + 360
       end
       let pm = 180 - abs(phase_ugf)
+    end
+
+    * In dropout the regulator's loop gain stays below 0 dB at every
+    * frequency, so the loop cannot oscillate and has no crossing to read.
+    if $kind = 5
+      if vecmax(gain_db) < 0
+        let pm = 180
+        echo "loop $loop, iref $setting: below 0 dB at every frequency, dropout"
+      end
     end
     set pm_now = "$&pm"
     set ugf_now = "$&ugf_mhz"

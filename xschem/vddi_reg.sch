@@ -48,9 +48,9 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {L=0.35: 50 nA less leakage in power-down} 240 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=Mpass
-L=0.35
-W=200
-nf=20
+L=0.25
+W=300
+nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -65,15 +65,15 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l9 sig_type=std_logic lab=vddi}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l10 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {pass device, the former header: L=0.35 leaks pA in power-down at fast_hot and drops about 10 mV fully on} 540 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=Cc model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+T {pass device: W=300 and L=0.25 give the most gm at 190 uA for the 10 MHz impedance of VDDI, and still leak under 0.1 nA in power-down at fast_hot} 540 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=Cc model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l13 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l14 sig_type=std_logic lab=vddi}
-T {3.2 pF Miller capacitor: crossover near 2 MHz, and above it the gate follows VDDI, so the pass device loads VDDI like a diode} 840 45 0 0 0.2 0.2 {}
+T {5 pF Miller capacitor: crossover near 1.5 MHz, and above it the gate follows VDDI, so the pass device loads VDDI like a diode} 840 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cdec model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l15 sig_type=std_logic lab=vddi}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {5 pF: with Cc it keeps the amplifiers' 10 MHz current near 3 mV on VDDI} 1140 45 0 0 0.2 0.2 {}
+T {5 pF for load steps; at 10 MHz the pass device's gm sets the impedance of VDDI} 1140 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=Me1
 L=1
 W=10
@@ -314,15 +314,44 @@ C {devices/lab_pin.sym} 1180 660 0 1 {name=l71 sig_type=std_logic lab=vss}
 T {matched to Rxa} 1140 705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 880 0 0 {name=R3
 W=0.69
-L=238
+L=194
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 910 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 850 0 0 {name=l73 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} -20 880 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {113 kohm sets the reference at 1.05 V; a ratio to Rxa, so it holds at either resistor corner} -60 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 880 0 0 {name=Mo1
+T {92 kohm sets the reference at 1.05 V at 1.8 V; a ratio to Rxa, so it holds at either resistor corner} -60 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 880 0 0 {name=Rv
+W=0.69
+L=740
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 910 0 0 {name=l75 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 300 850 0 0 {name=l76 sig_type=std_logic lab=rvt}
+C {devices/lab_pin.sym} 280 880 0 1 {name=l77 sig_type=std_logic lab=vss}
+T {349 kohm from VDD: the reference rises 0.21 V per volt of VDD, 1.01 V at 1.62 V and 1.09 V at 1.98 V, so the swing keeps its headroom at low supply} 240 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 880 0 0 {name=Mrv
+L=0.35
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 910 0 0 {name=l78 sig_type=std_logic lab=rvt}
+C {devices/lab_pin.sym} 580 880 0 1 {name=l79 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 620 850 0 0 {name=l80 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 880 0 0 {name=l81 sig_type=std_logic lab=vdd}
+T {opens Rv in power-down} 540 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 880 0 0 {name=Mo1
 L=1
 W=4
 nf=1
@@ -336,12 +365,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 850 0 0 {name=l75 sig_type=std_logic lab=od}
-C {devices/lab_pin.sym} 280 880 0 1 {name=l76 sig_type=std_logic lab=eb}
-C {devices/lab_pin.sym} 320 910 0 0 {name=l77 sig_type=std_logic lab=ot}
-C {devices/lab_pin.sym} 320 880 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {core amplifier: forces EA = EB; lvt, its inputs sit at VBE} 240 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 880 0 0 {name=Mo2
+C {devices/lab_pin.sym} 920 850 0 0 {name=l82 sig_type=std_logic lab=od}
+C {devices/lab_pin.sym} 880 880 0 1 {name=l83 sig_type=std_logic lab=eb}
+C {devices/lab_pin.sym} 920 910 0 0 {name=l84 sig_type=std_logic lab=ot}
+C {devices/lab_pin.sym} 920 880 0 0 {name=l85 sig_type=std_logic lab=vss}
+T {core amplifier: forces EA = EB; lvt, its inputs sit at VBE} 840 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 880 0 0 {name=Mo2
 L=1
 W=4
 nf=1
@@ -355,12 +384,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 850 0 0 {name=l79 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 580 880 0 1 {name=l80 sig_type=std_logic lab=ea}
-C {devices/lab_pin.sym} 620 910 0 0 {name=l81 sig_type=std_logic lab=ot}
-C {devices/lab_pin.sym} 620 880 0 0 {name=l82 sig_type=std_logic lab=vss}
-T {matched to Mo1} 540 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 880 0 0 {name=Mo3
+C {devices/lab_pin.sym} 1220 850 0 0 {name=l86 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1180 880 0 1 {name=l87 sig_type=std_logic lab=ea}
+C {devices/lab_pin.sym} 1220 910 0 0 {name=l88 sig_type=std_logic lab=ot}
+C {devices/lab_pin.sym} 1220 880 0 0 {name=l89 sig_type=std_logic lab=vss}
+T {matched to Mo1} 1140 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1100 0 0 {name=Mo3
 L=2
 W=3
 nf=1
@@ -374,12 +403,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 910 0 0 {name=l83 sig_type=std_logic lab=od}
-C {devices/lab_pin.sym} 880 880 0 1 {name=l84 sig_type=std_logic lab=od}
-C {devices/lab_pin.sym} 920 850 0 0 {name=l85 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 920 880 0 0 {name=l86 sig_type=std_logic lab=vdd}
-T {load at the core mirror's current density, so od sits at pg} 840 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 880 0 0 {name=Mo4
+C {devices/lab_pin.sym} 20 1130 0 0 {name=l90 sig_type=std_logic lab=od}
+C {devices/lab_pin.sym} -20 1100 0 1 {name=l91 sig_type=std_logic lab=od}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l92 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1100 0 0 {name=l93 sig_type=std_logic lab=vdd}
+T {load at the core mirror's current density, so od sits at pg} -60 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1100 0 0 {name=Mo4
 L=2
 W=3
 nf=1
@@ -393,12 +422,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 910 0 0 {name=l87 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 1180 880 0 1 {name=l88 sig_type=std_logic lab=od}
-C {devices/lab_pin.sym} 1220 850 0 0 {name=l89 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1220 880 0 0 {name=l90 sig_type=std_logic lab=vdd}
-T {matched to Mo3} 1140 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=Mo5
+C {devices/lab_pin.sym} 320 1130 0 0 {name=l94 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 280 1100 0 1 {name=l95 sig_type=std_logic lab=od}
+C {devices/lab_pin.sym} 320 1070 0 0 {name=l96 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 1100 0 0 {name=l97 sig_type=std_logic lab=vdd}
+T {matched to Mo3} 240 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1100 0 0 {name=Mo5
 L=2
 W=2
 nf=1
@@ -412,12 +441,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1070 0 0 {name=l91 sig_type=std_logic lab=ot}
-C {devices/lab_pin.sym} -20 1100 0 1 {name=l92 sig_type=std_logic lab=nbr}
-C {devices/lab_pin.sym} 20 1130 0 0 {name=l93 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1100 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {tail, 1 x Mnb} -60 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1100 0 0 {name=Ms1
+C {devices/lab_pin.sym} 620 1070 0 0 {name=l98 sig_type=std_logic lab=ot}
+C {devices/lab_pin.sym} 580 1100 0 1 {name=l99 sig_type=std_logic lab=nbr}
+C {devices/lab_pin.sym} 620 1130 0 0 {name=l100 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 1100 0 0 {name=l101 sig_type=std_logic lab=vss}
+T {tail, 1 x Mnb} 540 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1100 0 0 {name=Ms1
 L=1
 W=1
 nf=1
@@ -431,12 +460,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 1070 0 0 {name=l95 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 280 1100 0 1 {name=l96 sig_type=std_logic lab=st}
-C {devices/lab_pin.sym} 320 1130 0 0 {name=l97 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 1100 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {start-up pull-down on pg} 240 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1100 0 0 {name=Ms2
+C {devices/lab_pin.sym} 920 1070 0 0 {name=l102 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 880 1100 0 1 {name=l103 sig_type=std_logic lab=st}
+C {devices/lab_pin.sym} 920 1130 0 0 {name=l104 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 1100 0 0 {name=l105 sig_type=std_logic lab=vss}
+T {start-up pull-down on pg} 840 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1100 0 0 {name=Ms2
 L=1
 W=4
 nf=1
@@ -450,12 +479,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 1070 0 0 {name=l99 sig_type=std_logic lab=st}
-C {devices/lab_pin.sym} 580 1100 0 1 {name=l100 sig_type=std_logic lab=ea}
-C {devices/lab_pin.sym} 620 1130 0 0 {name=l101 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 1100 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {releases the start-up once EA reaches VBE; sensing NBR failed, because the state with the pnps off keeps NBR up} 540 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1100 0 0 {name=Ms3
+C {devices/lab_pin.sym} 1220 1070 0 0 {name=l106 sig_type=std_logic lab=st}
+C {devices/lab_pin.sym} 1180 1100 0 1 {name=l107 sig_type=std_logic lab=ea}
+C {devices/lab_pin.sym} 1220 1130 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 1100 0 0 {name=l109 sig_type=std_logic lab=vss}
+T {releases the start-up once EA reaches VBE; sensing NBR failed, because the state with the pnps off keeps NBR up} 1140 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=Ms3
 L=20
 W=0.42
 nf=1
@@ -469,12 +498,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 1130 0 0 {name=l103 sig_type=std_logic lab=st}
-C {devices/lab_pin.sym} 880 1100 0 1 {name=l104 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 920 1070 0 0 {name=l105 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 920 1100 0 0 {name=l106 sig_type=std_logic lab=vdd}
-T {weak pull-up, under 1 uA, off in power-down} 840 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1100 0 0 {name=Mx1
+C {devices/lab_pin.sym} 20 1350 0 0 {name=l110 sig_type=std_logic lab=st}
+C {devices/lab_pin.sym} -20 1320 0 1 {name=l111 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 20 1290 0 0 {name=l112 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1320 0 0 {name=l113 sig_type=std_logic lab=vdd}
+T {weak pull-up, under 1 uA, off in power-down} -60 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1320 0 0 {name=Mx1
 L=0.35
 W=1
 nf=1
@@ -488,12 +517,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 1130 0 0 {name=l107 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 1180 1100 0 1 {name=l108 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 1220 1070 0 0 {name=l109 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1220 1100 0 0 {name=l110 sig_type=std_logic lab=vdd}
-T {pg to VDD in power-down} 1140 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=Mx2
+C {devices/lab_pin.sym} 320 1350 0 0 {name=l114 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 280 1320 0 1 {name=l115 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 320 1290 0 0 {name=l116 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 1320 0 0 {name=l117 sig_type=std_logic lab=vdd}
+T {pg to VDD in power-down} 240 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1320 0 0 {name=Mx2
 L=0.15
 W=1
 nf=1
@@ -507,12 +536,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1290 0 0 {name=l111 sig_type=std_logic lab=nbr}
-C {devices/lab_pin.sym} -20 1320 0 1 {name=l112 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 20 1350 0 0 {name=l113 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1320 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {NBR to VSS in power-down} -60 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1320 0 0 {name=Mx3
+C {devices/lab_pin.sym} 620 1290 0 0 {name=l118 sig_type=std_logic lab=nbr}
+C {devices/lab_pin.sym} 580 1320 0 1 {name=l119 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 620 1350 0 0 {name=l120 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 1320 0 0 {name=l121 sig_type=std_logic lab=vss}
+T {NBR to VSS in power-down} 540 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1320 0 0 {name=Mx3
 L=0.15
 W=1
 nf=1
@@ -526,12 +555,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 1290 0 0 {name=l115 sig_type=std_logic lab=st}
-C {devices/lab_pin.sym} 280 1320 0 1 {name=l116 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 320 1350 0 0 {name=l117 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 1320 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {start-up held off in power-down} 240 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1320 0 0 {name=Mx4
+C {devices/lab_pin.sym} 920 1290 0 0 {name=l122 sig_type=std_logic lab=st}
+C {devices/lab_pin.sym} 880 1320 0 1 {name=l123 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 920 1350 0 0 {name=l124 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 1320 0 0 {name=l125 sig_type=std_logic lab=vss}
+T {start-up held off in power-down} 840 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1320 0 0 {name=Mx4
 L=0.35
 W=1
 nf=1
@@ -545,49 +574,49 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 1350 0 0 {name=l119 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 580 1320 0 1 {name=l120 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 620 1290 0 0 {name=l121 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 1320 0 0 {name=l122 sig_type=std_logic lab=vdd}
-T {pass gate to VDD in power-down} 540 1365 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 1320 0 0 {name=Cw1
+C {devices/lab_pin.sym} 1220 1350 0 0 {name=l126 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1180 1320 0 1 {name=l127 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 1220 1290 0 0 {name=l128 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 1320 0 0 {name=l129 sig_type=std_logic lab=vdd}
+T {pass gate to VDD in power-down} 1140 1365 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1540 0 0 {name=Cw1
 m=1
 value=5f
 footprint=1206
 device="estimated wire load"}
-C {devices/lab_pin.sym} 900 1290 0 0 {name=l123 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 900 1350 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {estimated wire load} 840 1365 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1320 0 0 {name=Cw2
-m=1
-value=5f
-footprint=1206
-device="estimated wire load"}
-C {devices/lab_pin.sym} 1200 1290 0 0 {name=l125 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 1200 1350 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {estimated wire load} 1140 1365 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1540 0 0 {name=Cw3
-m=1
-value=3f
-footprint=1206
-device="estimated wire load"}
-C {devices/lab_pin.sym} 0 1510 0 0 {name=l127 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l128 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 1510 0 0 {name=l130 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 0 1570 0 0 {name=l131 sig_type=std_logic lab=vss}
 T {estimated wire load} -60 1585 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1540 0 0 {name=Cw4
+C {devices/capa.sym} 300 1540 0 0 {name=Cw2
+m=1
+value=5f
+footprint=1206
+device="estimated wire load"}
+C {devices/lab_pin.sym} 300 1510 0 0 {name=l132 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 300 1570 0 0 {name=l133 sig_type=std_logic lab=vss}
+T {estimated wire load} 240 1585 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 1540 0 0 {name=Cw3
 m=1
 value=3f
 footprint=1206
 device="estimated wire load"}
-C {devices/lab_pin.sym} 300 1510 0 0 {name=l129 sig_type=std_logic lab=vm}
-C {devices/lab_pin.sym} 300 1570 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {estimated wire load} 240 1585 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 1540 0 0 {name=Cw5
+C {devices/lab_pin.sym} 600 1510 0 0 {name=l134 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 600 1570 0 0 {name=l135 sig_type=std_logic lab=vss}
+T {estimated wire load} 540 1585 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 1540 0 0 {name=Cw4
+m=1
+value=3f
+footprint=1206
+device="estimated wire load"}
+C {devices/lab_pin.sym} 900 1510 0 0 {name=l136 sig_type=std_logic lab=vm}
+C {devices/lab_pin.sym} 900 1570 0 0 {name=l137 sig_type=std_logic lab=vss}
+T {estimated wire load} 840 1585 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 1540 0 0 {name=Cw5
 m=1
 value=10f
 footprint=1206
 device="estimated wire load"}
-C {devices/lab_pin.sym} 600 1510 0 0 {name=l131 sig_type=std_logic lab=vddi}
-C {devices/lab_pin.sym} 600 1570 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {estimated wire load} 540 1585 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1200 1510 0 0 {name=l138 sig_type=std_logic lab=vddi}
+C {devices/lab_pin.sym} 1200 1570 0 0 {name=l139 sig_type=std_logic lab=vss}
+T {estimated wire load} 1140 1585 0 0 0.2 0.2 {}
 T {vddi_reg.sch  --  VDDI regulator holding VM at a bandgap reference} -400 1780 0 0 0.3 0.3 {}

@@ -22,7 +22,8 @@ X and Y are separate nets. Gb and Gc deliver their current into X, Ga into Y, an
   300 ohm lead resistor, then C2 (61.5 x 61.5 um MIM) to VSS
 
   hold_sw: X and Y to VM while HOLD      vm_replica: VM, 1.8 pF MIM
-  bias: IREF switch and tail mirror (NB), NBF, VDDI header and drop, all gated by PD
+  bias: IREF switch and tail mirror (NB), NBF, both gated by PD
+  vddi_reg: VDDI regulated so that VM meets a bandgap reference, off in PD
   cas_bias: cascode gate NCAS, about VM + 0.25 V
   hpf_seq (SystemVerilog, gated clock, routed in sky130hd): CLK, RST_N, WAKE -> PD, HOLD, READY
 ```
@@ -113,7 +114,7 @@ The project needs these tools on the machine: ngspice 45 with XSPICE and its ivl
 
 | path | contents |
 |------|----------|
-| xschem/ | leaf cells as xschem schematics and symbols (inv_amp_1, inv_amp_c, vm_replica, unit_gm, cas_bias, buf, bias, out_sf, hold_sw) |
+| xschem/ | leaf cells as xschem schematics and symbols (inv_amp_1, inv_amp_c, vm_replica, unit_gm, cas_bias, buf, bias, vddi_reg, out_sf, hold_sw) |
 | spice/ | the levels above: gm_lin_n, gm_lin_p, hpf |
 | rtl/ | the sequencer |
 | benches/ | one ngspice deck per bench, the sequencer driver and the block benches |
