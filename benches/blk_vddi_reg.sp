@@ -52,11 +52,12 @@ rsrc    src in 50
 *  Device under test
 * --------------------------------------------------------------------------
 * The section of hpf.spice at top level, with the regulator's input
-* brought out to a loop break.
+* brought out to a loop break after its replica.
 
 * bias and signal ground
 xbias   iref nb nbf pd vdd 0 bias
 xreg    vm_reg vddi pd vddreg 0 vddi_reg
+xvmr    vmr vddi 0 vm_replica
 xvm     vm vddi 0 vm_replica
 xcas    ncas vm nb vdd 0 cas_bias
 
@@ -90,10 +91,11 @@ cl      outl 0 0.5p
 * --------------------------------------------------------------------------
 *  Loop break and probe
 * --------------------------------------------------------------------------
-* A series voltage source from VM to the amplifier's input and a shunt
-* current source into VM, both at zero until the control block drives one.
-vi_reg  vm_reg vm dc 0 ac 0
-ii_reg  0 vm dc 0 ac 0
+* A series voltage source from the regulator's replica to the amplifier's
+* input and a shunt current source into the replica, both at zero until
+* the control block drives one.
+vi_reg  vm_reg vmr dc 0 ac 0
+ii_reg  0 vmr dc 0 ac 0
 
 * AC current into VDDI for its impedance
 iz      0 vddi dc 0 ac 0
@@ -113,7 +115,7 @@ foreach setting 75u 11u
   alter vi_reg ac = 1
   ac dec 20 1e3 1e10
   alter vi_reg ac = 0
-  let tv = -v(vm) / v(vm_reg)
+  let tv = -v(vmr) / v(vm_reg)
   set first = $curplot
 
   * current injection
@@ -195,6 +197,7 @@ alterparam iref = 75u
 reset
 tran 5n 40u 0 5n uic
 meas tran vm_v find v(vm) at=19.9u
+meas tran vmr_v find v(vmr) at=19.9u
 meas tran vddi_v find v(vddi) at=19.9u
 meas tran vref_v find v(xreg.ref) at=19.9u
 let awake = time lt 20u
@@ -219,6 +222,7 @@ print ugf_1mhz_mhz
 print loop_dc_1mhz_db
 print z_vddi_1mhz_ohm
 print vm_v
+print vmr_v
 print vddi_v
 print vref_v
 print vm_settle_us

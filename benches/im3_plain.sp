@@ -16,7 +16,8 @@
 
 * bias and signal ground
 xbias   iref nb nbf pd vdd vss bias
-xreg    vm vddi pd vdd vss vddi_reg
+xreg    vmr vddi pd vdd vss vddi_reg
+xvmr    vmr vddi vss vm_replica
 xvm     vm vddi vss vm_replica
 xcas    ncas vm nb vdd vss cas_bias
 

@@ -18,7 +18,8 @@ xpo     iref pg vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd
 * bias and signal ground, awake
 vpd     pd 0 0
 xbias   iref nb nbf pd vdd 0 bias
-xreg    vm vddi pd vdd 0 vddi_reg
+xreg    vmr vddi pd vdd 0 vddi_reg
+xvmr    vmr vddi 0 vm_replica
 xvm     vm vddi 0 vm_replica
 xcas    ncas vm nb vdd 0 cas_bias
 

@@ -67,6 +67,7 @@ rsrc    src in 50
 * bias and signal ground
 xbias   iref nb nbf pd vdd 0 bias
 xreg    vm_reg vddi pd vdd 0 vddi_reg
+xvmr    vmr vddi 0 vm_replica
 xvm     vm vddi 0 vm_replica
 xcas    ncas vm nb vdd 0 cas_bias
 
@@ -126,9 +127,9 @@ ii_bc   0 bc dc 0 ac 0
 vi_os   os_gate os_sense dc 0 ac 0
 ii_os   0 os_sense dc 0 ac 0
 
-* The regulator loop opens between VM and the error amplifier's input.
-vi_reg  vm_reg vm dc 0 ac 0
-ii_reg  0 vm dc 0 ac 0
+* The regulator loop opens between its replica and the error amplifier's input.
+vi_reg  vm_reg vmr dc 0 ac 0
+ii_reg  0 vmr dc 0 ac 0
 
 .control
 set num_threads=1
@@ -137,7 +138,7 @@ set num_threads=1
 * Kinds: 1 inv_amp_1, 2 inv_amp_c, 3 buf, 4 out_sf, 5 vddi_reg.
 set loops = ( ga1 gac gb1 gbc gc1 gcc ba bb bc os reg )
 set fwds  = ( ga1_gate gac_gate gb1_gate gbc_gate gc1_gate gcc_gate ba_fb bb_fb bc_fb os_gate vm_reg )
-set rets  = ( ga1_sum gac_sum gb1_sum gbc_sum gc1_sum gcc_sum ba bb bc os_sense vm )
+set rets  = ( ga1_sum gac_sum gb1_sum gbc_sum gc1_sum gcc_sum ba bb bc os_sense vmr )
 set kinds = ( 1 2 1 2 1 2 3 3 3 4 5 )
 let pm_least = vector(5) * 0 + 1000
 let ugf_least = vector(5) * 0

@@ -48,7 +48,7 @@ set num_threads=1
 
 * ramp from zero
 * uic starts every node at 0 V with the supplies, so no operating point is used.
-save xdut.vm xdut.vddi xdut.xreg.ref xdut.nbf xdut.nb xdut.x xdut.y xdut.ba xdut.bb xdut.bc out
+save xdut.vm xdut.vmr xdut.vddi xdut.xreg.ref xdut.nbf xdut.nb xdut.x xdut.y xdut.ba xdut.bb xdut.bc out
 +    xdut.xga.amp1 xdut.xga.ampc xdut.xgb.amp1 xdut.xgb.ampc
 +    xdut.xgc.amp1 xdut.xgc.ampc
 tran 5n 30u 0 5n uic
@@ -57,13 +57,13 @@ tran 5n 30u 0 5n uic
 * A node has settled after the last sample that lies more than 1% from its
 * value at the end of the run. Drift over the last 5 us shows that the
 * run is long enough.
-set nodes = ( xdut.vm xdut.vddi xdut.xreg.ref xdut.nbf xdut.nb xdut.x xdut.y xdut.ba xdut.bb xdut.bc out xdut.xga.amp1 xdut.xga.ampc xdut.xgb.amp1 xdut.xgb.ampc xdut.xgc.amp1 xdut.xgc.ampc )
+set nodes = ( xdut.vm xdut.vmr xdut.vddi xdut.xreg.ref xdut.nbf xdut.nb xdut.x xdut.y xdut.ba xdut.bb xdut.bc out xdut.xga.amp1 xdut.xga.ampc xdut.xgb.amp1 xdut.xgb.ampc xdut.xgc.amp1 xdut.xgc.ampc )
 let settle_us = 0
 let drift_pct = 0
 set slowest = none
 let late = time ge 25e-6
 let index = 0
-repeat 17
+repeat 18
   let index = index + 1
   set index = "$&index"
   set node = $nodes[$index]

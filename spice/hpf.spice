@@ -10,8 +10,11 @@
 .subckt hpf in out iref pd hold vdd vss
 
 * bias and signal ground
+* The regulator senses a replica of its own, so the signal that the pair
+* gates and the hold switches put on VM does not reach VDDI.
 xbias   iref nb nbf pd vdd vss bias
-xreg    vm vddi pd vdd vss vddi_reg
+xreg    vmr vddi pd vdd vss vddi_reg
+xvmr    vmr vddi vss vm_replica
 xvm     vm vddi vss vm_replica
 xcas    ncas vm nb vdd vss cas_bias
 

@@ -170,9 +170,9 @@ C {devices/lab_pin.sym} 1220 250 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 220 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {tail, 6 x Mnb, about 15 uA at tt} 1140 265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=Mpa
-L=2
-W=24
-nf=4
+L=8
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -187,11 +187,11 @@ C {devices/lab_pin.sym} 20 470 0 0 {name=l37 sig_type=std_logic lab=ea}
 C {devices/lab_pin.sym} -20 440 0 1 {name=l38 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 20 410 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 440 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {core mirror: lvt and W=24 so it still carries 10 uA at ss, -40 C and 1.62 V} -60 485 0 0 0.2 0.2 {}
+T {core mirror: lvt so it still carries 10 uA at ss, -40 C and 1.62 V; L=8 for matching, as 2% between Mpa and Mpc is 20 mV of VM} -60 485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 440 0 0 {name=Mpb
-L=2
-W=24
-nf=4
+L=8
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -208,9 +208,9 @@ C {devices/lab_pin.sym} 320 410 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 440 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {matched to Mpa} 240 485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 440 0 0 {name=Mpc
-L=2
-W=24
-nf=4
+L=8
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -227,8 +227,8 @@ C {devices/lab_pin.sym} 620 410 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 440 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {output copy into R3} 540 485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 440 0 0 {name=Mpt
-L=2
-W=2
+L=8
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -244,7 +244,7 @@ C {devices/lab_pin.sym} 920 470 0 0 {name=l49 sig_type=std_logic lab=nbr}
 C {devices/lab_pin.sym} 880 440 0 1 {name=l50 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 920 410 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 440 0 0 {name=l52 sig_type=std_logic lab=vdd}
-T {bias copy, about 2.5 uA into Mnb} 840 485 0 0 0.2 0.2 {}
+T {bias copy, 1/12 of the core branch into Mnb} 840 485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 440 0 0 {name=Mnb
 L=2
 W=2
@@ -264,7 +264,7 @@ C {devices/lab_pin.sym} 1180 440 0 1 {name=l54 sig_type=std_logic lab=nbr}
 C {devices/lab_pin.sym} 1220 470 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 440 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {tail diode: the tails do not depend on IREF} 1140 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 0 660 0 0 {name=Qa
+C {sky130_fd_pr/pnp_05v5.sym} 0 660 0 0 {name=Qa[1:0]
 model=pnp_05v5_W3p40L3p40
 m=1
 spiceprefix=X
@@ -272,8 +272,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 20 690 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 660 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l59 sig_type=std_logic lab=ea}
-T {unit pnp} -60 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 300 660 0 0 {name=Qb[7:0]
+T {2 units: the model's 13% of IS mismatch per unit is 3.4 mV of VBE} -60 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 300 660 0 0 {name=Qb[15:0]
 model=pnp_05v5_W3p40L3p40
 m=1
 spiceprefix=X
@@ -281,7 +281,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 320 690 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 660 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l62 sig_type=std_logic lab=e2}
-T {8 units: dVBE = VT ln 8, 54 mV at 27 C} 240 705 0 0 0.2 0.2 {}
+T {16 units: dVBE = VT ln 8, 54 mV at 27 C} 240 705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 660 0 0 {name=R1
 W=1.41
 L=55
@@ -314,24 +314,24 @@ C {devices/lab_pin.sym} 1180 660 0 1 {name=l71 sig_type=std_logic lab=vss}
 T {matched to Rxa} 1140 705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 880 0 0 {name=R3
 W=0.69
-L=194
+L=198.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 910 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 850 0 0 {name=l73 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} -20 880 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {92 kohm sets the reference at 1.05 V at 1.8 V; a ratio to Rxa, so it holds at either resistor corner} -60 925 0 0 0.2 0.2 {}
+T {94 kohm sets the reference at 1.05 V at 1.8 V; a ratio to Rxa, so it holds at either resistor corner} -60 925 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 880 0 0 {name=Rv
 W=0.69
-L=740
+L=820
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 910 0 0 {name=l75 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 300 850 0 0 {name=l76 sig_type=std_logic lab=rvt}
 C {devices/lab_pin.sym} 280 880 0 1 {name=l77 sig_type=std_logic lab=vss}
-T {349 kohm from VDD: the reference rises 0.21 V per volt of VDD, 1.01 V at 1.62 V and 1.09 V at 1.98 V, so the swing keeps its headroom at low supply} 240 925 0 0 0.2 0.2 {}
+T {387 kohm from VDD: the reference rises 0.2 V per volt of VDD, 1.015 V at 1.62 V and 1.085 V at 1.98 V, so the swing keeps its headroom at low supply} 240 925 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 880 0 0 {name=Mrv
 L=0.35
 W=1
@@ -352,9 +352,9 @@ C {devices/lab_pin.sym} 620 850 0 0 {name=l80 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 880 0 0 {name=l81 sig_type=std_logic lab=vdd}
 T {opens Rv in power-down} 540 925 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 880 0 0 {name=Mo1
-L=1
-W=4
-nf=1
+L=2
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -369,11 +369,11 @@ C {devices/lab_pin.sym} 920 850 0 0 {name=l82 sig_type=std_logic lab=od}
 C {devices/lab_pin.sym} 880 880 0 1 {name=l83 sig_type=std_logic lab=eb}
 C {devices/lab_pin.sym} 920 910 0 0 {name=l84 sig_type=std_logic lab=ot}
 C {devices/lab_pin.sym} 920 880 0 0 {name=l85 sig_type=std_logic lab=vss}
-T {core amplifier: forces EA = EB; lvt, its inputs sit at VBE} 840 925 0 0 0.2 0.2 {}
+T {core amplifier: forces EA = EB; lvt, its inputs sit at VBE; its offset reaches VM 5.6 times, so W=20, L=2} 840 925 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 880 0 0 {name=Mo2
-L=1
-W=4
-nf=1
+L=2
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -390,8 +390,8 @@ C {devices/lab_pin.sym} 1220 910 0 0 {name=l88 sig_type=std_logic lab=ot}
 C {devices/lab_pin.sym} 1220 880 0 0 {name=l89 sig_type=std_logic lab=vss}
 T {matched to Mo1} 1140 925 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1100 0 0 {name=Mo3
-L=2
-W=3
+L=4
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -407,10 +407,10 @@ C {devices/lab_pin.sym} 20 1130 0 0 {name=l90 sig_type=std_logic lab=od}
 C {devices/lab_pin.sym} -20 1100 0 1 {name=l91 sig_type=std_logic lab=od}
 C {devices/lab_pin.sym} 20 1070 0 0 {name=l92 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1100 0 0 {name=l93 sig_type=std_logic lab=vdd}
-T {load at the core mirror's current density, so od sits at pg} -60 1145 0 0 0.2 0.2 {}
+T {load near the core mirror's current density, so od sits near pg} -60 1145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1100 0 0 {name=Mo4
-L=2
-W=3
+L=4
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

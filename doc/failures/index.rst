@@ -23,3 +23,8 @@ every row are those of the sign-off run in the README.
    peak_spread
    out_sf_flat_loss
    cosim_single_run
+   vddi_reg_core_headroom
+   vddi_reg_startup
+   vddi_impedance
+   vm_reference_level
+   amp_ratio_regulator

@@ -23,7 +23,7 @@ X and Y are separate nets. Gb and Gc deliver their current into X, Ga into Y, an
 
   hold_sw: X and Y to VM while HOLD      vm_replica: VM, 1.8 pF MIM
   bias: IREF switch and tail mirror (NB), NBF, both gated by PD
-  vddi_reg: VDDI regulated so that VM meets a bandgap reference, off in PD
+  vddi_reg: VDDI regulated so that a second vm_replica meets a bandgap reference, off in PD
   cas_bias: cascode gate NCAS, about VM + 0.25 V
   hpf_seq (SystemVerilog, gated clock, routed in sky130hd): CLK, RST_N, WAKE -> PD, HOLD, READY
 ```
