@@ -15,7 +15,9 @@
 .subckt hpf_plain in out iref pd hold vdd vss
 
 * bias and signal ground
-xbias   iref nb nbf pd vdd vddi vss bias
+xbias   iref nb nbf pd vdd vss bias
+xreg    vmr vddi pd vdd vss vddi_reg
+xvmr    vmr vddi vss vm_replica
 xvm     vm vddi vss vm_replica
 xvmh    vmh vddi vss vm_replica
 xcas    ncas vm nb vdd vss pcas cas_bias

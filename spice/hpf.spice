@@ -10,7 +10,11 @@
 .subckt hpf in out iref pd hold vdd vss
 
 * bias and signal ground
-xbias   iref nb nbf pd vdd vddi vss bias
+* The regulator senses a replica of its own, so the signal that the pair
+* gates and the hold switches put on VM does not reach VDDI.
+xbias   iref nb nbf pd vdd vss bias
+xreg    vmr vddi pd vdd vss vddi_reg
+xvmr    vmr vddi vss vm_replica
 xvm     vm vddi vss vm_replica
 xvmh    vmh vddi vss vm_replica
 xcas    ncas vm nb vdd vss pcas cas_bias

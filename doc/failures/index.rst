@@ -27,3 +27,8 @@ every row are those of the sign-off run in the README.
    hold_gate_follower_input
    hold_vm_ripple
    hold_input_floating
+   vddi_reg_core_headroom
+   vddi_reg_startup
+   vddi_impedance
+   vm_reference_level
+   amp_ratio_regulator

@@ -23,7 +23,8 @@ X and Y are separate nets. Gb and Gc deliver their current into X, Ga into Y, an
 
   hold_sw: X and Y to VMH while HOLD     vm_replica: VM, and VMH for hold_sw alone, 1.8 pF MIM each
   out_hold: out_sf's input parted from X and held at VM (through a 0.9 MHz low-pass) while HOLD
-  bias: IREF switch and tail mirror (NB), NBF, VDDI header and drop, all gated by PD
+  bias: IREF switch and tail mirror (NB), NBF, both gated by PD
+  vddi_reg: VDDI regulated so that a second vm_replica meets a bandgap reference, off in PD
   cas_bias: cascode gate NCAS, about VM + 0.25 V
   hpf_seq (SystemVerilog, gated clock, routed in sky130hd): CLK, RST_N, WAKE -> PD, HOLD, READY
 ```
@@ -115,7 +116,7 @@ The project needs these tools on the machine: ngspice 45 with XSPICE and its ivl
 
 | path | contents |
 |------|----------|
-| xschem/ | leaf cells as xschem schematics and symbols (inv_amp_1, inv_amp_c, vm_replica, unit_gm, cas_bias, buf, bias, out_sf, hold_sw, out_hold) |
+| xschem/ | leaf cells as xschem schematics and symbols (inv_amp_1, inv_amp_c, vm_replica, unit_gm, cas_bias, buf, bias, vddi_reg, out_sf, hold_sw, out_hold) |
 | spice/ | the levels above: gm_lin_n, gm_lin_p, hpf |
 | rtl/ | the sequencer |
 | benches/ | one ngspice deck per bench, the sequencer driver and the block benches |
