@@ -170,9 +170,9 @@ C {devices/lab_pin.sym} 1220 250 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 220 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {tail, 6 x Mnb, about 15 uA at tt} 1140 265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=Mpa
-L=8
-W=48
-nf=8
+L=2
+W=24
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -187,11 +187,11 @@ C {devices/lab_pin.sym} 20 470 0 0 {name=l37 sig_type=std_logic lab=ea}
 C {devices/lab_pin.sym} -20 440 0 1 {name=l38 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 20 410 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 440 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {core mirror: lvt so it still carries 10 uA at ss, -40 C and 1.62 V; L=8 for matching, as 2% between Mpa and Mpc is 20 mV of VM} -60 485 0 0 0.2 0.2 {}
+T {core mirror: lvt and W=24 so it still carries 10 uA at ss, -40 C and 1.62 V; L=8 matched better but slowed the start-up to 4 us} -60 485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 440 0 0 {name=Mpb
-L=8
-W=48
-nf=8
+L=2
+W=24
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -208,9 +208,9 @@ C {devices/lab_pin.sym} 320 410 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 440 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {matched to Mpa} 240 485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 440 0 0 {name=Mpc
-L=8
-W=48
-nf=8
+L=2
+W=24
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -227,8 +227,8 @@ C {devices/lab_pin.sym} 620 410 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 440 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {output copy into R3} 540 485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 440 0 0 {name=Mpt
-L=8
-W=4
+L=2
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -28,3 +28,4 @@ every row are those of the sign-off run in the README.
    vddi_impedance
    vm_reference_level
    amp_ratio_regulator
+   vddi_reg_mismatch
