@@ -19,8 +19,8 @@ xampc   aux sumc gatec ampc tapc vddi vss inv_amp_c
 xu1     tap1 ref  out nb vdd vss ncas pcas unit_gm
 xu2     tap1 ref  out nb vdd vss ncas pcas unit_gm
 xu3     ref  tapc out nb vdd vss ncas pcas unit_gm
-xdum    ref tapc ref ref sky130_fd_pr__nfet_01v8_lvt L=0.5 W=12 nf=2
-+       ad=1.74 as=3.48 pd=12.58 ps=25.16
+xdum    ref tapc ref ref sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=4
++       ad=2.9 as=4.35 pd=21.16 ps=31.74
 .ends gm_lin_n_open
 
 .subckt gm_lin_p_open in aux ref out nb vdd vddi vss ncas pcas sum1 gate1 sumc gatec
@@ -29,8 +29,8 @@ xampc   aux sumc gatec ampc tapc vddi vss inv_amp_c
 xu1     ref  tap1 out nb vdd vss ncas pcas unit_gm
 xu2     ref  tap1 out nb vdd vss ncas pcas unit_gm
 xu3     tapc ref  out nb vdd vss ncas pcas unit_gm
-xdum    ref tapc ref ref sky130_fd_pr__nfet_01v8_lvt L=0.5 W=12 nf=2
-+       ad=1.74 as=3.48 pd=12.58 ps=25.16
+xdum    ref tapc ref ref sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=4
++       ad=2.9 as=4.35 pd=21.16 ps=31.74
 .ends gm_lin_p_open
 
 * --------------------------------------------------------------------------

@@ -2,8 +2,8 @@
 *  gm_lin_p.spice  --  linearized transconductor, non-inverting
 * ==========================================================================
 * Two units take the -1 tap on their inn gates and one unit takes the
-* -10/8 tap on its inp gate, so the cubic terms cancel and
-* iout = +0.375 gm vin.
+* -18/14 tap on its inp gate, so the cubic terms cancel and
+* iout = +0.36 gm vin.
 
 .subckt gm_lin_p in aux ref out nb vdd vddi vss ncas pcas
 
@@ -19,9 +19,9 @@ xu2     ref  tap1 out nb vdd vss ncas pcas unit_gm
 xu3     tapc ref  out nb vdd vss ncas pcas unit_gm
 
 * tap load trim
-* The -1 tap sees 2 units and two gates, the other 2.5 units and one gate.
-* This half-size gate brings the second tap to the same RC.
-xdum    ref tapc ref ref sky130_fd_pr__nfet_01v8_lvt L=0.5 W=12 nf=2
-+       ad=1.74 as=3.48 pd=12.58 ps=25.16
+* Both taps see the same strings and dividers, and the -1 tap two gates.
+* This gate gives the other tap the same load, so both taps have one RC.
+xdum    ref tapc ref ref sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=4
++       ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 .ends gm_lin_p

@@ -2,10 +2,9 @@
 *  hpf.spice  --  second-order Chebyshev gm-C high-pass section
 * ==========================================================================
 * H(s) = s^2 C1 C2 / (s^2 C1 C2 + s C2 Gc + Ga Gb), with X and Y separate.
-* C2/C1 is 0.77, not 1/Q^2 = 1.093. The units' output conductance lowers
-* Q and the excess phase of the amplifiers and buffers raises it. The lead
-* resistor below takes out the part of the excess phase that grows with
-* frequency, and the ratio then centres the peak errors of both settings.
+* C2 equals C1, under 1/Q^2 = 1.093: the excess phase of the amplifiers
+* and buffers raises Q, and the lead resistor below takes out the part of
+* it that grows with frequency, so both settings peak alike.
 
 .subckt hpf in out iref pd hold vdd vss
 
@@ -24,9 +23,8 @@ xc1     in x  sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
 xc2     ylead vss sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
 
 * phase lead
-* 300 ohm in series with C2 gives a lead of w R C2, which grows with
-* frequency as the amplifiers' and buffers' lag does, so the 4 MHz setting
-* no longer peaks 0.6 to 1.1 dB above the 1 MHz one.
+* About 1 kohm in series with C2 gives a lead of w R C2, which grows with
+* frequency as the amplifiers' and buffers' lag does.
 xrlead  y ylead vss sky130_fd_pr__res_high_po W=5.73 L=16
 
 * buffers

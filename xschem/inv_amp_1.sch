@@ -11,36 +11,36 @@ C {devices/iopin.sym} -400 -140 0 0 {name=p4 lab=out}
 C {devices/iopin.sym} -400 -120 0 0 {name=p5 lab=tap}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=vddi}
 C {devices/iopin.sym} -400 -80 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=Ri[7:0]
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=Ri[17:0]
 W=1.41
-L=21
+L=10.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l1 sig_type=std_logic lab=ni[6:0],sum}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l2 sig_type=std_logic lab=in,ni[6:0]}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l1 sig_type=std_logic lab=ni[16:0],sum}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l2 sig_type=std_logic lab=in,ni[16:0]}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {input string, 8 units of 5.1 kohm, the same in both amplifiers} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=Rfa[3:0]
+T {input string, 18 units of 2.55 kohm} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=Rfa[8:0]
 W=1.41
-L=21
+L=10.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 300 30 0 0 {name=l4 sig_type=std_logic lab=nfa[2:0],tap}
-C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 sig_type=std_logic lab=sum,nfa[2:0]}
+C {devices/lab_pin.sym} 300 30 0 0 {name=l4 sig_type=std_logic lab=nfa[7:0],tap}
+C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 sig_type=std_logic lab=sum,nfa[7:0]}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l6 sig_type=std_logic lab=vss}
-T {feedback to tap, 4 units} 240 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=Rfb[3:0]
+T {feedback to tap, 9 units: both amplifiers see the same 18-unit load, so their open-loop gains match} 240 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=Rfb[8:0]
 W=1.41
-L=21
+L=10.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 600 30 0 0 {name=l7 sig_type=std_logic lab=nfb[2:0],out}
-C {devices/lab_pin.sym} 600 -30 0 0 {name=l8 sig_type=std_logic lab=tap,nfb[2:0]}
+C {devices/lab_pin.sym} 600 30 0 0 {name=l7 sig_type=std_logic lab=nfb[7:0],out}
+C {devices/lab_pin.sym} 600 -30 0 0 {name=l8 sig_type=std_logic lab=tap,nfb[7:0]}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l9 sig_type=std_logic lab=vss}
-T {tap to output, 4 units} 540 45 0 0 0.2 0.2 {}
+T {tap to output, 9 units} 540 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Mn
 L=1
 W=1

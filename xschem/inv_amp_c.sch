@@ -11,36 +11,36 @@ C {devices/iopin.sym} -400 -140 0 0 {name=p4 lab=out}
 C {devices/iopin.sym} -400 -120 0 0 {name=p5 lab=tap}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=vddi}
 C {devices/iopin.sym} -400 -80 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=Ri[7:0]
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=Ri[13:0]
 W=1.41
-L=21
+L=10.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l1 sig_type=std_logic lab=ni[6:0],sum}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l2 sig_type=std_logic lab=in,ni[6:0]}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l1 sig_type=std_logic lab=ni[12:0],sum}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l2 sig_type=std_logic lab=in,ni[12:0]}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {input string, 8 units of 5.1 kohm, the same in both amplifiers} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=Rfa[4:0]
+T {input string, 14 units: 18/14 is 2% over cbrt(2), to cancel the closed-loop error of 25%/A} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=Rfa[8:0]
 W=1.41
-L=21
+L=10.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 300 30 0 0 {name=l4 sig_type=std_logic lab=nfa[3:0],tap}
-C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 sig_type=std_logic lab=sum,nfa[3:0]}
+C {devices/lab_pin.sym} 300 30 0 0 {name=l4 sig_type=std_logic lab=nfa[7:0],tap}
+C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 sig_type=std_logic lab=sum,nfa[7:0]}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l6 sig_type=std_logic lab=vss}
-T {feedback to tap, 5 units} 240 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=Rfb[4:0]
+T {feedback to tap, 9 units, as in inv_amp_1} 240 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=Rfb[8:0]
 W=1.41
-L=21
+L=10.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 600 30 0 0 {name=l7 sig_type=std_logic lab=nfb[3:0],out}
-C {devices/lab_pin.sym} 600 -30 0 0 {name=l8 sig_type=std_logic lab=tap,nfb[3:0]}
+C {devices/lab_pin.sym} 600 30 0 0 {name=l7 sig_type=std_logic lab=nfb[7:0],out}
+C {devices/lab_pin.sym} 600 -30 0 0 {name=l8 sig_type=std_logic lab=tap,nfb[7:0]}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l9 sig_type=std_logic lab=vss}
-T {tap to output, 5 units} 540 45 0 0 0.2 0.2 {}
+T {tap to output, 9 units} 540 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Mn
 L=1
 W=1
@@ -79,15 +79,15 @@ C {devices/lab_pin.sym} 1180 0 0 1 {name=l15 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l16 sig_type=std_logic lab=vddi}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l17 sig_type=std_logic lab=vddi}
 T {strong lvt pfet, sqrt(kp/kn) near 4: VM >= 0.97 V slow and cold; L=0.6 for gain} 1140 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 220 0 0 {name=Ci model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 220 0 0 {name=Ci model=cap_mim_m3_1 W=6.24 L=6.24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l18 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 0 250 0 0 {name=l19 sig_type=std_logic lab=sum}
 T {60 fF across the input string: without the compensated divider the gate pole leaves 36 deg of margin} -60 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 220 0 0 {name=Cfa model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 220 0 0 {name=Cfa model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 190 0 0 {name=l20 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 300 250 0 0 {name=l21 sig_type=std_logic lab=tap}
 T {same time constant as the input string} 240 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 220 0 0 {name=Cfb model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 220 0 0 {name=Cfb model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 190 0 0 {name=l22 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 600 250 0 0 {name=l23 sig_type=std_logic lab=out}
 T {same time constant, so the tap ratio is flat} 540 265 0 0 0.2 0.2 {}
@@ -123,4 +123,4 @@ device="estimated wire load"}
 C {devices/lab_pin.sym} 300 410 0 0 {name=l30 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 300 470 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {estimated wire load} 240 485 0 0 0.2 0.2 {}
-T {inv_amp_c.sch  --  inverter amplifier, gain -10/8, tap at half} -400 680 0 0 0.3 0.3 {}
+T {inv_amp_c.sch  --  inverter amplifier, gain -18/14, tap at half} -400 680 0 0 0.3 0.3 {}
