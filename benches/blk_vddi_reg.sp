@@ -191,10 +191,13 @@ end
 *  Start-up and power-down
 * --------------------------------------------------------------------------
 * uic starts every node at 0 V with the supplies. VM has settled after the
-* last sample more than 1% from its value at 19.9 us. The power-down
-* current is averaged over the last 2 us, 18 us after PD rises.
+* last sample more than 1% from its value at 19.9 us. The regulator's own
+* current is its supply current less the pass device's, over 18 to 20 us.
+* The power-down current is averaged over the last 2 us, 18 us after PD
+* rises.
 alterparam iref = 75u
 reset
+save all @m.xreg.xmpass.msky130_fd_pr__pfet_01v8[id]
 tran 5n 40u 0 5n uic
 meas tran vm_v find v(vm) at=19.9u
 meas tran vmr_v find v(vmr) at=19.9u
@@ -206,9 +209,12 @@ let vddi_out = abs(v(vddi) - vddi_v) gt 0.01 * vddi_v
 let vm_settle_us = vecmax(awake * vm_out * time) * 1e6
 let vddi_settle_us = vecmax(awake * vddi_out * time) * 1e6
 meas tran reg_on avg i(vddreg) from=18u to=20u
+let pass_id = @m.xreg.xmpass.msky130_fd_pr__pfet_01v8[id]
+meas tran pass_on avg pass_id from=18u to=20u
 meas tran reg_pd avg i(vddreg) from=38u to=40u
 meas tran section_pd avg i(vdd) from=38u to=40u
 let reg_current_ua = -reg_on * 1e6
+let reg_own_ua = (-reg_on - abs(pass_on)) * 1e6
 let pd_reg_ua = -reg_pd * 1e6
 let pd_section_ua = -section_pd * 1e6
 
@@ -228,6 +234,7 @@ print vref_v
 print vm_settle_us
 print vddi_settle_us
 print reg_current_ua
+print reg_own_ua
 print pd_reg_ua
 print pd_section_ua
 .endc

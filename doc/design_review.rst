@@ -31,14 +31,17 @@ The table lists every case.
      - high
      - Strong pfet_01v8_lvt over a weak L = 1 um nfet_01v8 in the
        inverters; pair gates on a tap at half of each feedback string.
-     - tune at slow_cold: VM 0.942 V, least tail margin 0.13 V;
-       im3 -56.8 dBc and fc_4mhz 4.002 MHz at slow_cold. Met.
+     - tune at slow_cold, where vddi_reg sits in dropout: VM 0.973 V,
+       least tail margin 0.16 V; im3 -54.3 dBc and fc_4mhz 4.002 MHz at
+       slow_cold. Met.
    * - R2
      - Fast and hot at 1.62 V is worse than slow_cold for the pairs.
      - medium
-     - The make target crossings runs ratio, stability, tune and im3
-       at ff, 85 C, 1.62 V. The passive crossings are not built.
-     - Recorded in doc/crossings.rst; passive crossings in
+     - vddi_reg holds VM near 1.02 V at 1.62 V. tune, im3 and the
+       regulator benches ran at five crossings from extra corner tables
+       in a copy of the configuration.
+     - im3 -45.8 dBc at ff, 85 C, 1.62 V. ff at 1.98 V and -40 C misses
+       im3 (-37.2 dBc); recorded in doc/crossings.rst and
        signoff/pending (crossings).
    * - R3
      - The sequencer's clocked flops would draw about 2 uA in
@@ -46,14 +49,14 @@ The table lists every case.
      - high
      - The counter and synchroniser sit behind the kit clock gate,
        enabled by WAKE alone; every flop is cleared in power-down.
-     - pd at fast_hot with CLK running: 0.71 uA. The routed sequencer
+     - pd at fast_hot with CLK running: 0.70 uA. The routed sequencer
        at transistor level is not in the deck yet (seq_flow pending).
    * - R4
      - Regular hold switches do not conduct when slow and cold.
      - high
      - lvt transmission gates, W = 20 um.
      - wakeup prints OUT's 10 MHz feedthrough in the last 0.5 us of
-       HOLD: -9.1 to -3.5 dB of the final tone over the corners. VM's
+       HOLD: -9.7 to -4.0 dB of the final tone over the corners. VM's
        impedance at 10 MHz sets it, so HOLD keeps the integrators from
        drifting but does not silence an in-band tone. Open, no limit.
    * - R5
@@ -61,22 +64,22 @@ The table lists every case.
      - high
      - Series switch on IREF inside bias, opened by PD; the bench
        reference is a pfet mirror counted on VDD.
-     - pd at fast_hot with the 4 MHz IREF applied: 0.71 uA. Met.
+     - pd at fast_hot with the 4 MHz IREF applied: 0.70 uA. Met.
    * - R6
      - The response budget was overspent at typical.
      - high
      - Flat loss removed by the bootstrapped follower in out_sf; a
        300 ohm lead resistor in series with C2 for the excess phase, and
        C2/C1 pre-compensated for the rest.
-     - tune: gain errors within 0.37 dB and peak errors within 0.42 dB
-       at every corner; -0.32 and +0.08 dB peak at tt. Met.
+     - tune: gain errors within 0.33 dB and peak errors within 0.41 dB
+       at every corner; -0.14 and +0.36 dB peak at tt. Met.
    * - R7
      - X carries 0.2 to 0.38 pF, not 0.1 pF.
      - medium
      - Short-L mirrors without source resistors; out_sf input
        bootstrapped (1.4 fF).
      - tune prints an estimate of the X capacitance from two AC points:
-       0.06 pF at tt, 0.14 pF at slow_cold.
+       0.10 pF at tt, 0.11 pF at slow_cold.
    * - R8
      - The block diagram shorted X to Y.
      - high
@@ -87,7 +90,7 @@ The table lists every case.
      - medium
      - Equal RC at both taps (trim gate on the -10/8 tap); the model
        is not built.
-     - ratio prints the tap phase difference at 11 MHz: 0.20 degrees
+     - ratio prints the tap phase difference at 11 MHz: 0.47 degrees
        at tt. The model is not built (pending).
    * - S1
      - The settle count survives power-down, so a second wake-up can
@@ -107,17 +110,18 @@ The table lists every case.
      - Every filter bench loads OUT with a second section at the same
        setting; out_sf is a flipped voltage follower with a
        bootstrapped drain (gain 1.007).
-     - tune gain errors at both settings: -0.005 and +0.15 dB at tt.
+     - tune gain errors at both settings: +0.025 and +0.30 dB at tt.
        Met at every corner.
    * - S3
      - A plain pair and mirror give about 10% output conductance, so Q
        moves with setting and corner.
      - high
      - Output-side cascode with a VM-tracking bias (cas_bias), a wider
-       pair at lower current, and VDDI lowered through 410 ohm so that
-       VM stays 0.55 V under VDD at fast_hot. This halves the unit's
-       output conductance at tt. A mirror cascode has no headroom at
+       pair at lower current, and VDDI regulated by vddi_reg so that VM
+       stays 0.6 V or more under VDD. This halves the unit's output
+       conductance at tt. A mirror cascode has no headroom at
        fast_hot.
-     - function 37.0 dB at tt and 36.2 dB at fast_hot; peak errors
-       within 0.42 dB at both settings and all three corners. The
-       crossing ff, 85 C, 1.62 V still misses (doc/crossings.rst).
+     - function 37.4 dB at tt and 37.2 dB at fast_hot; peak errors
+       within 0.41 dB at both settings and all three corners. Of the
+       crossings, ss, 1.62 V, -40 C with passives low misses
+       peak_1mhz by 0.04 dB (doc/crossings.rst).

@@ -20,19 +20,21 @@ loop, which would otherwise copy it onto VDDI.
 
 The pass device is a pfet_01v8 of W = 300 um, L = 0.25 um from VDD to
 VDDI. A five-transistor error amplifier with an nfet pair (W = 10 um,
-L = 1 um, 15 uA tail) compares VM with the reference and drives the pass
-gate. A 5 pF MIM capacitor from the gate to VDDI splits the poles. The
-loop crosses over near 1.4 MHz, and above that the gate follows VDDI, so
-the pass device loads VDDI like a diode of about 2.5 mS against the
-amplifiers' signal current. VDDI has 5 pF of its own decoupling.
+L = 1 um, 15 uA tail) compares the second replica with the reference and
+drives the pass gate. A 5 pF MIM capacitor from the gate to VDDI splits
+the poles. The loop crosses over near 1.4 MHz, and above that the gate
+follows VDDI, so the pass device loads VDDI like a diode of about its gm
+(2.5 mS at fast_hot) against the amplifiers' signal current. VDDI has
+5 pF of its own decoupling.
 
-The reference is a current-mode bandgap. An lvt amplifier holds the
-emitters of one pnp and of eight pnps behind R1 (12.9 kohm) equal, and
-each branch carries dVBE / R1 plus VBE / Rx (131 kohm). A copy of that
-current into R3 (92 kohm) gives a reference flat to within 4 mV from -40
-to 85 C. Rv (349 kohm) from VDD adds 0.21 V per volt of VDD, so VM is
-1.01 V at 1.62 V, where the top of the swing at X needs room, and
-1.09 V at 1.98 V, where the inverters need current for their speed.
+The reference is a current-mode bandgap. An lvt amplifier (W = 20 um,
+L = 2 um) holds the emitters of two pnps and of sixteen pnps behind R1
+(12.9 kohm) equal, and each branch carries dVBE / R1 plus VBE / Rx
+(131 kohm). A copy of that current into R3 (94 kohm) gives a reference
+flat to within 4 mV from -40 to 85 C. Rv (387 kohm) from VDD adds 0.2 V
+per volt of VDD, so VM is about 1.02 V at 1.62 V, where the top of the
+swing at X needs room, and 1.09 V at 1.98 V, where the inverters need
+current for their speed.
 Every level is a resistor ratio, so it holds at either resistor corner.
 A start-up device pulls the core mirror on until the single emitter
 reaches VBE. No current of the reference depends on IREF.

@@ -57,29 +57,29 @@ The sequencer `hpf_seq` (rtl/hpf_seq.sv) has the ports below.
 
 ## 3. Results
 
-The table gives every row of the specification with its limit, its figure at tt and at the worst corner, and its state. Every figure comes from `signoff run signoff/hpf.toml` on the schematic netlists (the extracted layout and the model do not exist yet), in a run of these sources on 2026-12-23. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low).
+The table gives every row of the specification with its limit, its figure at tt and at the worst corner, and its state. Every figure comes from `signoff run signoff/hpf.toml` on the schematic netlists (the extracted layout and the model do not exist yet), in a run of these sources on 2026-12-24. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low).
 
 | row | limit | tt | worst corner | view | state |
 |-----|-------|----|--------------|------|-------|
-| im3 | <= -44 dBc | -54.6 | -47.8 (fast_hot) | schematic | met on the schematic |
-| im3_mismatch (16 samples, tt) | <= -44 dBc | -59.6 to -48.4 | -48.4 (sample 7) | schematic | met on the schematic |
-| im3_improvement (tt) | >= 15 dB | 20.3 | 20.3 | schematic | met on the schematic |
-| im3_stretch | <= -55 dBc | -54.6 | -47.8 (fast_hot) | schematic | stretch, unmet |
-| amp_ratio | -2 to 2 % | -0.80 | +1.60 (slow_cold) | schematic | met |
+| im3 | <= -44 dBc | -51.4 | -46.8 (fast_hot) | schematic | met on the schematic |
+| im3_mismatch (16 samples, tt) | <= -44 dBc | -57.0 to -47.4 | -47.4 (sample 5) | schematic | met on the schematic |
+| im3_improvement (tt) | >= 15 dB | 15.4 | 15.4 | schematic | met on the schematic |
+| im3_stretch | <= -55 dBc | -51.4 | -46.8 (fast_hot) | schematic | stretch, unmet |
+| amp_ratio | -2 to 2 % | +0.80 | +1.52 (slow_cold) | schematic | met |
 | fc_1mhz | 0.99 to 1.01 MHz | 1.000 | 1.000 (tt) | schematic | met |
-| fc_4mhz | 3.96 to 4.04 MHz | 4.003 | 4.003 (tt) | schematic | met |
-| gain_1mhz | -0.5 to 0.5 dB | -0.005 | +0.023 (slow_cold) | schematic | met |
-| peak_1mhz | -0.5 to 0.5 dB | -0.32 | -0.42 (slow_cold) | schematic | met |
-| gain_4mhz | -0.5 to 0.5 dB | +0.15 | +0.37 (slow_cold) | schematic | met |
-| peak_4mhz | -0.5 to 0.5 dB | +0.08 | +0.42 (slow_cold) | schematic | met |
-| noise_stretch (1 MHz setting) | <= 100 uVrms | 253 | 278 (slow_cold) | schematic, .noise | stretch, unmet |
-| power (tt) | <= 6 mW | 2.80 | 2.80 | schematic | met |
-| pd_current (fast_hot) | <= 2 uA | | 0.71 | schematic | met |
-| wakeup | <= 5 us | 2.60 | 2.70 (fast_hot) | schematic | met |
-| function_typical (tt) | >= 35 dB | 37.0 | 37.0 | schematic | met |
-| function | >= 35 dB | 37.0 | 36.2 (fast_hot) | schematic | met |
-| stability | >= 45 deg | 75.9 | 71.7 (fast_hot) | schematic | met |
-| startup | <= 10 us | 1.13 | 1.48 (slow_cold) | schematic | met |
+| fc_4mhz | 3.96 to 4.04 MHz | 4.002 | 4.002 (fast_hot) | schematic | met |
+| gain_1mhz | -0.5 to 0.5 dB | +0.025 | +0.028 (fast_hot) | schematic | met |
+| peak_1mhz | -0.5 to 0.5 dB | -0.14 | -0.41 (slow_cold) | schematic | met |
+| gain_4mhz | -0.5 to 0.5 dB | +0.30 | +0.32 (fast_hot) | schematic | met |
+| peak_4mhz | -0.5 to 0.5 dB | +0.36 | +0.40 (fast_hot) | schematic | met |
+| noise_stretch (1 MHz setting) | <= 100 uVrms | 297 | 308 (fast_hot) | schematic, .noise | stretch, unmet |
+| power (tt) | <= 6 mW | 2.84 | 2.84 | schematic | met |
+| pd_current (fast_hot) | <= 2 uA | | 0.70 | schematic | met |
+| wakeup | <= 5 us | 3.00 | 3.10 (fast_hot) | schematic | met |
+| function_typical (tt) | >= 35 dB | 37.4 | 37.4 | schematic | met |
+| function | >= 35 dB | 37.4 | 36.5 (slow_cold) | schematic | met |
+| stability | >= 45 deg | 76.0 | 71.9 (fast_hot) | schematic | met |
+| startup | <= 10 us | 1.42 | 1.99 (slow_cold) | schematic | met |
 | model_im3 | -3 to 3 dB | | | | pending, model not built |
 | seq_bench, seq_reset (Icarus) | 0 failures, 0 unknowns | 0, 0 | | RTL | met |
 | seq_setup_slack, seq_hold_slack (routed, 5% derate) | >= 0 ns | 67.4, 0.155 | | routed sequencer | met |
