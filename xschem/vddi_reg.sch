@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l9 sig_type=std_logic lab=vddi}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l10 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {pass device: W=300 and L=0.25 give the most gm at 190 uA for the 10 MHz impedance of VDDI, and still leak under 0.1 nA in power-down at fast_hot} 540 45 0 0 0.2 0.2 {}
+T {pass device: W=300 and L=0.25 give the most gm at 180 uA for the 10 MHz impedance of VDDI, and still leak under 0.1 nA in power-down at fast_hot} 540 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=Cc model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l13 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l14 sig_type=std_logic lab=vddi}
@@ -168,7 +168,7 @@ C {devices/lab_pin.sym} 1220 190 0 0 {name=l33 sig_type=std_logic lab=et}
 C {devices/lab_pin.sym} 1180 220 0 1 {name=l34 sig_type=std_logic lab=nbr}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 220 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {tail, 6 x Mnb, about 15 uA at tt} 1140 265 0 0 0.2 0.2 {}
+T {tail, 6 x Mnb, about 6.6 uA at tt} 1140 265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=Mpa
 L=2
 W=24

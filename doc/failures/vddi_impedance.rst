@@ -15,8 +15,11 @@ device runs at 160 uA with gm/ID near 14, and the gate follows VDDI only
 by Cc / (Cc + Cgs), so it gives about 1.7 mS and VDDI read 426 ohm.
 
 A pass device of twice the width did not help (434 ohm), as its gm rose
-by 10% and its gate capacitance doubled. Cc is now 3.2 pF and Cdec 5 pF,
-which brings VDDI to 408 ohm at tt and keeps the crossover at 2 MHz with
-81 degrees of margin (loop break at the amplifier's input, schematic).
-A decoupling of 1 nF removed the tone and left IM3 unchanged at tt and
-ff_lv_hot, so the tone is not what limits IM3.
+by 10% and its gate capacitance doubled, and a larger Cdec does little,
+as the impedance is mostly real. The pass device is now W = 300 um at
+L = 0.25 um, which leaks under 0.1 nA at fast_hot, with Cc = 5 pF and
+Cdec = 5 pF. With the regulator's own replica on VDDI as well, VDDI reads
+318 ohm at 10 MHz at tt and carries 2.1 to 2.6 mV of each tone wherever
+the loop regulates (block bench and a copy of the im3 deck, schematic).
+A decoupling of 1 nF removed the tone and moved IM3 by under 0.4 dB at
+tt and ff_lv_hot, so the tone is not what limits IM3.

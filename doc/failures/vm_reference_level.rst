@@ -19,9 +19,9 @@ and -45.8 dBc at ff_lv_hot, but also VM = 1.019 V at fast_hot, where the
 4 MHz peak error reached +0.50 dB, and +0.55 dB at ff, 1.98 V, 85 C with
 passives high (tune at each corner, schematic).
 
-The core is flat again, and Rv (349 kohm from VDD, opened in power-down)
-adds 0.21 of VDD to the reference. VM is now 1.016 V at ff_lv_hot and
-1.090 V at fast_hot. im3 reads -45.8 and -47.0 dBc there, and the peak
+The core is flat again, and Rv (387 kohm from VDD, opened in power-down)
+adds 0.2 of VDD to the reference. VM is now 1.017 V at ff_lv_hot and
+1.086 V at fast_hot. im3 reads -45.8 and -46.8 dBc there, and the peak
 error at fast_hot +0.40 dB (tune and a copy of the im3 deck, schematic).
 
 At ff, 1.98 V and -40 C im3 reads -37.2 dBc, and neither VM = 1.10 nor
