@@ -31,13 +31,13 @@ The reference is a current-mode bandgap. An lvt amplifier (W = 20 um,
 L = 2 um) holds the emitters of two pnps and of sixteen pnps behind R1
 (12.9 kohm) equal, and each branch carries dVBE / R1 plus VBE / Rx
 (131 kohm). A copy of that current into R3 (94 kohm) gives a reference
-flat to within 4 mV from -40 to 85 C. Rv (387 kohm) from VDD adds 0.2 V
+flat to within 3 mV from -40 to 85 C. Rv (387 kohm) from VDD adds 0.2 V
 per volt of VDD, so VM is about 1.02 V at 1.62 V, where the top of the
 swing at X needs room, and 1.09 V at 1.98 V, where the inverters need
-current for their speed.
-Every level is a resistor ratio, so it holds at either resistor corner.
-A start-up device pulls the core mirror on until the single emitter
-reaches VBE. No current of the reference depends on IREF.
+current for their speed. Every level is a resistor ratio, so it holds at
+either resistor corner. A start-up device pulls the core mirror on until
+EA, the emitter node of the two-unit pnp, reaches VBE. No current of the
+reference depends on IREF.
 
 When VDD is too low for the target, which happens at ss, -40 C and
 1.62 V, the amplifier drives the gate to about 0.3 V and the pass device

@@ -20,5 +20,5 @@ the reference rose from 1.056 to 1.10 V.
 Ms2 now senses EA itself, which reaches VBE only when the pnps conduct,
 and it is four times wider (W = 4, L = 1). The false state cannot hold,
 and the start-up node sits at 10 mV at ff, -40 C. The reference settles
-in about 1 us after the supply ramp at tt and fast_hot (start-up bench,
-schematic).
+within 1.1 us of the start of the 1 us supply ramp at tt and fast_hot,
+and within 1.2 us at slow_cold (start-up bench, schematic).
