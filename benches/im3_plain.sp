@@ -24,8 +24,8 @@ xcas    ncas vm nb vdd vss pcas cas_bias
 
 * integrating capacitors
 xc1     in x  sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-xc2     ylead vss sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-xrlead  y ylead vss sky130_fd_pr__res_high_po W=5.73 L=16
+xc2     ylead vss sky130_fd_pr__cap_mim_m3_1 W=69 L=69 MF=1
+xrlead  y ylead vss sky130_fd_pr__res_high_po W=5.73 L=24
 
 * buffers
 xbufa   x ba ba nbf vdd vss buf

@@ -74,8 +74,8 @@ xcas    ncas vm nb vdd 0 pcas cas_bias
 
 * integrating capacitors
 xc1     in x  sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-xc2     ylead 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-xrlead  y ylead 0 sky130_fd_pr__res_high_po W=5.73 L=16
+xc2     ylead 0 sky130_fd_pr__cap_mim_m3_1 W=69 L=69 MF=1
+xrlead  y ylead 0 sky130_fd_pr__res_high_po W=5.73 L=24
 
 * buffers
 xbufa   x ba_fb ba nbf vdd 0 buf

@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module hpf_seq #(
-    parameter int SETTLE_CYCLES = 15
+    parameter int SETTLE_CYCLES = 20
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -6,7 +6,7 @@
 
 module tb_hpf_seq;
 
-    localparam int  SETTLE_CYCLES = 15;
+    localparam int  SETTLE_CYCLES = 20;
     localparam real PERIOD        = 100.0;
     localparam real SAMPLE_DELAY  = 0.1;
     localparam int  RANDOM_RUNS   = 40;

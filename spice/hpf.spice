@@ -2,7 +2,7 @@
 *  hpf.spice  --  second-order Chebyshev gm-C high-pass section
 * ==========================================================================
 * H(s) = s^2 C1 C2 / (s^2 C1 C2 + s C2 Gc + Ga Gb), with X and Y separate.
-* C2 equals C1, under 1/Q^2 = 1.093: the excess phase of the amplifiers
+* C2 is 0.97 C1, under 1/Q^2 = 1.093: the excess phase of the amplifiers
 * and buffers raises Q, and the lead resistor below takes out the part of
 * it that grows with frequency, so both settings peak alike.
 
@@ -20,12 +20,12 @@ xcas    ncas vm nb vdd vss pcas cas_bias
 
 * integrating capacitors
 xc1     in x  sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-xc2     ylead vss sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
+xc2     ylead vss sky130_fd_pr__cap_mim_m3_1 W=69 L=69 MF=1
 
 * phase lead
-* About 1 kohm in series with C2 gives a lead of w R C2, which grows with
+* About 1.4 kohm in series with C2 gives a lead of w R C2, which grows with
 * frequency as the amplifiers' and buffers' lag does.
-xrlead  y ylead vss sky130_fd_pr__res_high_po W=5.73 L=16
+xrlead  y ylead vss sky130_fd_pr__res_high_po W=5.73 L=24
 
 * buffers
 xbufa   x ba ba nbf vdd vss buf

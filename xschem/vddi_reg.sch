@@ -152,8 +152,8 @@ C {devices/lab_pin.sym} 920 220 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {matched to Me3; gp swings down to about 0.3 V, so the pass device sits fully on in dropout} 840 265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 220 0 0 {name=Me5
 L=2
-W=12
-nf=2
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -168,7 +168,7 @@ C {devices/lab_pin.sym} 1220 190 0 0 {name=l33 sig_type=std_logic lab=et}
 C {devices/lab_pin.sym} 1180 220 0 1 {name=l34 sig_type=std_logic lab=nbr}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 220 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {tail, 6 x Mnb, about 6.6 uA at tt} 1140 265 0 0 0.2 0.2 {}
+T {tail, 24 x Mnb, about 26 uA at tt: slews the 5 pF Miller capacitor at 5 V/us, so VDDI is up 0.3 us after PD falls} 1140 265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=Mpa
 L=2
 W=24

@@ -53,7 +53,7 @@ The sequencer `hpf_seq` (rtl/hpf_seq.sv) has the ports below.
 | rst_n | input  | asynchronous reset, PD and HOLD high |
 | wake  | input  | high releases PD, low asserts PD and HOLD at once |
 | pd    | output | to the macro's pd |
-| hold  | output | released 15 clock cycles (1.5 us) after PD |
+| hold  | output | released 20 clock cycles (2.0 us) after PD |
 | ready | output | high with the release of HOLD |
 
 ## 3. Results
