@@ -68,10 +68,14 @@ print iref_ua
 
 * two tones, 2 us to settle and a 2 us window
 tran 0.5n 4u 0 0.5n
-linearize v(out) v(xdut.x) v(xdut.vm) v(xdut.vmh)
+linearize v(out) v(xdut.x) v(xdut.vm) v(xdut.vmh) v(xdut.xga.tap1) v(xdut.xga.tapc) v(xdut.xgc.tap1) v(xdut.xgc.tapc)
 wrdata im3.txt v(out)
 wrdata im3_x.txt v(xdut.x)
 wrdata im3_vm.txt v(xdut.vm)
 wrdata im3_vmh.txt v(xdut.vmh)
+wrdata im3_ga_tap1.txt v(xdut.xga.tap1)
+wrdata im3_ga_tapc.txt v(xdut.xga.tapc)
+wrdata im3_gc_tap1.txt v(xdut.xgc.tap1)
+wrdata im3_gc_tapc.txt v(xdut.xgc.tapc)
 .endc
 .end

@@ -135,6 +135,33 @@ def two_band(band, leak, length=6e-6):
     return rows
 
 
+# --------------------------------------------------------------------------
+#  Tap records for the ratio measurement
+# --------------------------------------------------------------------------
+TAP_PHASES = (0.7, 2.1)      # rad, of the 10 and 11 MHz tones in the reference tap
+
+
+def ground(time):
+    # the common node: a 10 MHz tone of its own and a 3 MHz wander
+    return VM + 0.002 * math.sin(2 * math.pi * F1 * time + 0.3) + 0.02 * math.sin(2 * math.pi * 3e6 * time)
+
+
+def tap(gains, shifts_deg, on_ground=False):
+    # two tones on 0.97 V; each tone scaled and shifted against the reference tap
+    lines = []
+    for k in range(round((SETTLE + WINDOW) / STEP) + 1):
+        time = k * STEP
+        value = ground(time) if on_ground else VM
+        for frequency, gain, shift, phase in zip((F1, F2), gains, shifts_deg, TAP_PHASES):
+            value += 0.05 * gain * math.sin(2 * math.pi * frequency * time + phase + math.radians(shift))
+        lines.append(row(time, value))
+    return lines
+
+
+def ground_record():
+    return [row(k * STEP, ground(k * STEP)) for k in range(round((SETTLE + WINDOW) / STEP) + 1)]
+
+
 CASE_LIST = {
     "im3_m30.txt":          lambda: two_tone(1, -30, -30),
     "im3_m60.txt":          lambda: two_tone(2, -60, -60),
@@ -160,6 +187,12 @@ CASE_LIST = {
     "wake_hold.txt":        lambda: control(RELEASE_AT, rising=False),
     "reject_source.txt":    lambda: two_band(0.1, 0.1),
     "reject_output.txt":    lambda: two_band(0.112, 0.001),
+    "tap_main.txt":         lambda: tap((1, 1), (0, 0)),
+    "tap_aux_f2_worse.txt": lambda: tap((1.26, 1.25), (2, -5)),
+    "tap_aux_f1_worse.txt": lambda: tap((1.24, 1.2599), (-6, 1)),
+    "tap_ground.txt":       ground_record,
+    "tap_main_ground.txt":  lambda: tap((1, 1), (0, 0), on_ground=True),
+    "tap_aux_ground.txt":   lambda: tap((1.26, 1.25), (2, -5), on_ground=True),
 }
 
 

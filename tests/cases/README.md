@@ -45,7 +45,20 @@ These records are sampled every 5 ns. The wake-up output carries a 10 MHz tone o
 | reject_source.txt   | 0.1 V at 10 MHz and 0.1 V at 0.4 MHz                  |
 | reject_output.txt   | 0.112 V at 10 MHz and 0.001 V at 0.4 MHz              |
 
-## 4. Broken records
+## 4. Tap records
+
+The tap records hold tones at 10 and 11 MHz, 50 mV peak in tap_main.txt, on 0.97 V, sampled every 5 ns for 2.25 us. The others scale and shift each tone against tap_main.txt, as listed below. The records marked ground also carry the ground node of tap_ground.txt, which is 0.97 V with a 2 mV tone at 10 MHz and a 20 mV tone at 3 MHz.
+
+| File                 | Gain at 10, 11 MHz | Shift at 10, 11 MHz (deg) |
+|----------------------|--------------------|---------------------------|
+| tap_main.txt         | 1, 1               | 0, 0                      |
+| tap_aux_f2_worse.txt | 1.26, 1.25         | 2, -5                     |
+| tap_aux_f1_worse.txt | 1.24, 1.2599       | -6, 1                     |
+| tap_main_ground.txt  | 1, 1, on ground    | 0, 0                      |
+| tap_aux_ground.txt   | 1.26, 1.25, on ground | 2, -5                  |
+| tap_ground.txt       | the ground node alone | none                   |
+
+## 5. Broken records
 
 The following records must be rejected by both readers.
 
