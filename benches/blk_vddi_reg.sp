@@ -7,6 +7,7 @@
 .include ../spice/gm_lin_n.spice
 .include ../spice/gm_lin_p.spice
 .include ../spice/hpf.spice
+.include ../build/spice/sections.spice
 
 * --------------------------------------------------------------------------
 *  Fixture
@@ -51,38 +52,11 @@ rsrc    src in 50
 * --------------------------------------------------------------------------
 *  Device under test
 * --------------------------------------------------------------------------
-* The section of hpf.spice at top level, with the regulator's input
-* brought out to a loop break after its replica.
-
-* bias and signal ground
-xbias   iref nb nbf pd vdd 0 bias
-xreg    vm_reg vddi pd vddreg 0 vddi_reg
-xvmr    vmr vddi 0 vm_replica
-xvm     vm vddi 0 vm_replica
-xcas    ncas vm nb vdd 0 cas_bias
-
-* integrating capacitors
-xc1     in x  sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-xc2     ylead 0 sky130_fd_pr__cap_mim_m3_1 W=61.5 L=61.5 MF=1
-xrlead  y ylead 0 sky130_fd_pr__res_high_po W=5.73 L=4
-
-* buffers
-xbufa   x ba ba nbf vdd 0 buf
-xbufb   y bb bb nbf vdd 0 buf
-xbufc   x bc bc nbf vdd 0 buf
-
-* transconductors
-xga     ba ba vm y nb vdd vddi 0 ncas gm_lin_n
-xgb     bb bb vm x nb vdd vddi 0 ncas gm_lin_p
-xgc     bc bc vm x nb vdd vddi 0 ncas gm_lin_n
-
-* hold and output
-xhold   x y vm hold vdd 0 hold_sw
-xout    x out nbf vdd 0 osense osense out_sf
-
-* estimated wire loads
-cwx     x 0 10f
-cwy     y 0 10f
+* The section with the regulator's input brought out to a loop break after
+* its replica, and the regulator on a supply of its own (hpf_open, made
+* from hpf.spice by mk/sections.py). The other loops are closed here.
+xdut    in out iref pd hold vdd 0 vddreg vm vmr vm_reg vddi ba ba bb bb bc bc
++       ga1 ga1 gac gac gb1 gb1 gbc gbc gc1 gc1 gcc gcc os os hpf_open
 
 * load
 xload   out outl irefl pdl holdl vddl 0 hpf
@@ -197,19 +171,19 @@ end
 * rises.
 alterparam iref = 75u
 reset
-save all @m.xreg.xmpass.msky130_fd_pr__pfet_01v8[id]
+save all @m.xdut.xreg.xmpass.msky130_fd_pr__pfet_01v8[id]
 tran 5n 40u 0 5n uic
 meas tran vm_v find v(vm) at=19.9u
 meas tran vmr_v find v(vmr) at=19.9u
 meas tran vddi_v find v(vddi) at=19.9u
-meas tran vref_v find v(xreg.ref) at=19.9u
+meas tran vref_v find v(xdut.xreg.ref) at=19.9u
 let awake = time lt 20u
 let vm_out = abs(v(vm) - vm_v) gt 0.01 * vm_v
 let vddi_out = abs(v(vddi) - vddi_v) gt 0.01 * vddi_v
 let vm_settle_us = vecmax(awake * vm_out * time) * 1e6
 let vddi_settle_us = vecmax(awake * vddi_out * time) * 1e6
 meas tran reg_on avg i(vddreg) from=18u to=20u
-let pass_id = @m.xreg.xmpass.msky130_fd_pr__pfet_01v8[id]
+let pass_id = @m.xdut.xreg.xmpass.msky130_fd_pr__pfet_01v8[id]
 meas tran pass_on avg pass_id from=18u to=20u
 meas tran reg_pd avg i(vddreg) from=38u to=40u
 meas tran section_pd avg i(vdd) from=38u to=40u

@@ -8,46 +8,12 @@
 .include ../spice/gm_lin_n.spice
 .include ../spice/gm_lin_p.spice
 .include ../spice/hpf.spice
+.include ../build/spice/sections.spice
 
 * comparison filter
-* The same section with every aux input at signal ground, so each
-* transconductor is two plain units driven through the -1 amplifier.
-.subckt hpf_plain in out iref pd hold vdd vss
-
-* bias and signal ground
-xbias   iref nb nbf pd vdd vss bias
-xreg    vmr vddi pd vdd vss vddi_reg
-xvmr    vmr vddi vss vm_replica
-xvm     vm vddi vss vm_replica
-xvmh    vmh vddi vss vm_replica
-xcas    ncas vm nb vdd vss pcas cas_bias
-
-* integrating capacitors
-xc1     in x  sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-xc2     ylead vss sky130_fd_pr__cap_mim_m3_1 W=69 L=69 MF=1
-xrlead  y ylead vss sky130_fd_pr__res_high_po W=5.73 L=24
-
-* buffers
-xbufa   x ba ba nbf vdd vss buf
-xbufb   y bb bb nbf vdd vss buf
-xbufc   x bc bc nbf vdd vss buf
-
-* transconductors
-* Ga: X to Y, inverting. Gb: Y to X. Gc: X to X, the damping.
-xga     ba vm vm y nb vdd vddi vss ncas pcas gm_lin_n
-xgb     bb vm vm x nb vdd vddi vss ncas pcas gm_lin_p
-xgc     bc vm vm x nb vdd vddi vss ncas pcas gm_lin_n
-
-* hold and output
-xhold   x y vmh hold vdd vss hold_sw
-xohold  x sfin vm hold vdd vss out_hold
-xout    sfin out nbf vdd vss osense osense out_sf
-
-* estimated wire loads
-cwx     x vss 10f
-cwy     y vss 10f
-
-.ends hpf_plain
+* hpf_plain is the same section with every aux input at signal ground, so
+* each transconductor is two plain units driven through the -1 amplifier
+* (made from hpf.spice by mk/sections.py).
 
 * supplies
 vdd     vdd  0 {vdd}

@@ -7,31 +7,7 @@
 .include ../spice/gm_lin_n.spice
 .include ../spice/gm_lin_p.spice
 .include ../spice/hpf.spice
-
-* --------------------------------------------------------------------------
-*  Transconductors with the amplifier loops open
-* --------------------------------------------------------------------------
-* The same devices as gm_lin_n and gm_lin_p, with SUM and GATE of each
-* amplifier brought out so that the bench can break the loop between them.
-.subckt gm_lin_n_open in aux ref out nb vdd vddi vss ncas pcas sum1 gate1 sumc gatec
-xamp1   in  sum1 gate1 amp1 tap1 vddi vss inv_amp_1
-xampc   aux sumc gatec ampc tapc vddi vss inv_amp_c
-xu1     tap1 ref  out nb vdd vss ncas pcas unit_gm
-xu2     tap1 ref  out nb vdd vss ncas pcas unit_gm
-xu3     ref  tapc out nb vdd vss ncas pcas unit_gm
-xdum    ref tapc ref ref sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=4
-+       ad=2.9 as=4.35 pd=21.16 ps=31.74
-.ends gm_lin_n_open
-
-.subckt gm_lin_p_open in aux ref out nb vdd vddi vss ncas pcas sum1 gate1 sumc gatec
-xamp1   in  sum1 gate1 amp1 tap1 vddi vss inv_amp_1
-xampc   aux sumc gatec ampc tapc vddi vss inv_amp_c
-xu1     ref  tap1 out nb vdd vss ncas pcas unit_gm
-xu2     ref  tap1 out nb vdd vss ncas pcas unit_gm
-xu3     tapc ref  out nb vdd vss ncas pcas unit_gm
-xdum    ref tapc ref ref sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=4
-+       ad=2.9 as=4.35 pd=21.16 ps=31.74
-.ends gm_lin_p_open
+.include ../build/spice/sections.spice
 
 * --------------------------------------------------------------------------
 *  Fixture
@@ -61,40 +37,12 @@ rsrc    src in 50
 * --------------------------------------------------------------------------
 *  Device under test
 * --------------------------------------------------------------------------
-* The filter of hpf.spice at top level, with every amplifier and buffer
-* loop opened, so each one sees the loads and bias of the real section.
-
-* bias and signal ground
-xbias   iref nb nbf pd vdd 0 bias
-xreg    vm_reg vddi pd vdd 0 vddi_reg
-xvmr    vmr vddi 0 vm_replica
-xvm     vm vddi 0 vm_replica
-xvmh    vmh vddi 0 vm_replica
-xcas    ncas vm nb vdd 0 pcas cas_bias
-
-* integrating capacitors
-xc1     in x  sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-xc2     ylead 0 sky130_fd_pr__cap_mim_m3_1 W=69 L=69 MF=1
-xrlead  y ylead 0 sky130_fd_pr__res_high_po W=5.73 L=24
-
-* buffers
-xbufa   x ba_fb ba nbf vdd 0 buf
-xbufb   y bb_fb bb nbf vdd 0 buf
-xbufc   x bc_fb bc nbf vdd 0 buf
-
-* transconductors
-xga     ba ba vm y nb vdd vddi 0 ncas pcas ga1_sum ga1_gate gac_sum gac_gate gm_lin_n_open
-xgb     bb bb vm x nb vdd vddi 0 ncas pcas gb1_sum gb1_gate gbc_sum gbc_gate gm_lin_p_open
-xgc     bc bc vm x nb vdd vddi 0 ncas pcas gc1_sum gc1_gate gcc_sum gcc_gate gm_lin_n_open
-
-* hold and output
-xhold   x y vmh hold vdd 0 hold_sw
-xohold  x sfin vm hold vdd 0 out_hold
-xout    sfin out nbf vdd 0 os_sense os_gate out_sf
-
-* estimated wire loads
-cwx     x 0 10f
-cwy     y 0 10f
+* The section with every amplifier, buffer and regulator loop opened, so
+* each one sees the loads and bias of the real section (hpf_open, made
+* from hpf.spice by mk/sections.py).
+xdut    in out iref pd hold vdd 0 vdd vm vmr vm_reg vddi ba ba_fb bb bb_fb bc bc_fb
++       ga1_sum ga1_gate gac_sum gac_gate gb1_sum gb1_gate gbc_sum gbc_gate
++       gc1_sum gc1_gate gcc_sum gcc_gate os_sense os_gate hpf_open
 
 * load
 xload   out outl irefl pd hold vddl 0 hpf

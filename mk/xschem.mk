@@ -13,12 +13,17 @@ XSCHEM_CELLS  := $(basename $(notdir $(wildcard $(XSCHEM_DIR)/*.sch)))
 XSCHEM_NETS   := $(addprefix $(XSCHEM_OUT)/,$(addsuffix .spice,$(XSCHEM_CELLS)))
 XSCHEM_RC     := $(XSCHEM_DIR)/xschemrc
 XSCHEM_HOME   := $(abspath $(XSCHEM_OUT))/home
+SECTIONS      := build/spice/sections.spice
 
 .DELETE_ON_ERROR:
 
 .PHONY: netlists xschem-netlists
-netlists: xschem-netlists
+netlists: xschem-netlists $(SECTIONS)
 xschem-netlists: $(XSCHEM_NETS)
+
+# Bench views of the section, made from the SPICE sources
+$(SECTIONS): mk/sections.py spice/hpf.spice spice/gm_lin_n.spice spice/gm_lin_p.spice
+	python3 mk/sections.py spice $@
 
 # Netlist one cell as a .subckt in its symbol's port order. xschem gets its
 # own HOME with the user folder made and undo kept in memory, because
