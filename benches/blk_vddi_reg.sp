@@ -56,7 +56,7 @@ rsrc    src in 50
 * its replica, and the regulator on a supply of its own (hpf_open, made
 * from hpf.spice by mk/sections.py). The other loops are closed here.
 xdut    in out iref pd hold vdd 0 vddreg vm vmr vm_reg vddi ba ba bb bb bc bc
-+       ga1 ga1 gac gac gb1 gb1 gbc gbc gc1 gc1 gcc gcc os os hpf_open
++       ga1 ga1 gac gac gb1 gb1 gbc gbc gc1 gc1 gcc gcc os os ref ref hpf_open
 
 * load
 xload   out outl irefl pdl holdl vddl 0 hpf

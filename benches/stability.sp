@@ -1,4 +1,4 @@
-* stability: loop gain of the amplifiers, buffers and VDDI regulator by double injection
+* stability: loop gain of the amplifiers, buffers, regulator and reference by double injection
 * ==========================================================================
 *  stability.sp  --  phase margin of every feedback amplifier
 * ==========================================================================
@@ -42,7 +42,7 @@ rsrc    src in 50
 * from hpf.spice by mk/sections.py).
 xdut    in out iref pd hold vdd 0 vdd vm vmr vm_reg vddi ba ba_fb bb bb_fb bc bc_fb
 +       ga1_sum ga1_gate gac_sum gac_gate gb1_sum gb1_gate gbc_sum gbc_gate
-+       gc1_sum gc1_gate gcc_sum gcc_gate os_sense os_gate hpf_open
++       gc1_sum gc1_gate gcc_sum gcc_gate os_sense os_gate ref_ret ref_fwd hpf_open
 
 * load
 xload   out outl irefl pd hold vddl 0 hpf
@@ -77,6 +77,11 @@ ii_bc   0 bc dc 0 ac 0
 vi_os   os_gate os_sense dc 0 ac 0
 ii_os   0 os_sense dc 0 ac 0
 
+* The reference's core loop opens between its amplifier's output and the
+* gates of the core mirror.
+vi_ref  ref_fwd ref_ret dc 0 ac 0
+ii_ref  0 ref_ret dc 0 ac 0
+
 * The regulator loop opens between its replica and the error amplifier's input.
 vi_reg  vm_reg vmr dc 0 ac 0
 ii_reg  0 vmr dc 0 ac 0
@@ -85,20 +90,20 @@ ii_reg  0 vmr dc 0 ac 0
 set num_threads=1
 
 * Loop k is opened between forward node fwds[k] and return node rets[k].
-* Kinds: 1 inv_amp_1, 2 inv_amp_c, 3 buf, 4 out_sf, 5 vddi_reg.
-set loops = ( ga1 gac gb1 gbc gc1 gcc ba bb bc os reg )
-set fwds  = ( ga1_gate gac_gate gb1_gate gbc_gate gc1_gate gcc_gate ba_fb bb_fb bc_fb os_gate vm_reg )
-set rets  = ( ga1_sum gac_sum gb1_sum gbc_sum gc1_sum gcc_sum ba bb bc os_sense vmr )
-set kinds = ( 1 2 1 2 1 2 3 3 3 4 5 )
-let pm_least = vector(5) * 0 + 1000
-let ugf_least = vector(5) * 0
+* Kinds: 1 inv_amp_1, 2 inv_amp_c, 3 buf, 4 out_sf, 5 vddi_reg, 6 its reference.
+set loops = ( ga1 gac gb1 gbc gc1 gcc ba bb bc os reg ref )
+set fwds  = ( ga1_gate gac_gate gb1_gate gbc_gate gc1_gate gcc_gate ba_fb bb_fb bc_fb os_gate vm_reg ref_fwd )
+set rets  = ( ga1_sum gac_sum gb1_sum gbc_sum gc1_sum gcc_sum ba bb bc os_sense vmr ref_ret )
+set kinds = ( 1 2 1 2 1 2 3 3 3 4 5 6 )
+let pm_least = vector(6) * 0 + 1000
+let ugf_least = vector(6) * 0
 
 foreach setting 75u 11u
   alterparam iref = $setting
   reset
 
   let index = 0
-  repeat 11
+  repeat 12
     let index = index + 1
     set index = "$&index"
     set loop = $loops[$index]
@@ -106,9 +111,9 @@ foreach setting 75u 11u
     set ret = $rets[$index]
     set kind = $kinds[$index]
 
-    * The regulator's loop crosses over near 1 MHz, so its sweep starts lower.
+    * The regulator's loops cross over near 1 MHz, so their sweeps start lower.
     set fstart = 1e5
-    if $kind = 5
+    if $kind > 4
       set fstart = 1e2
     end
 
@@ -184,12 +189,14 @@ let pm_inv_amp_c_deg = pm_least[1]
 let pm_buf_deg = pm_least[2]
 let pm_out_sf_deg = pm_least[3]
 let pm_vddi_reg_deg = pm_least[4]
+let pm_vddi_ref_deg = pm_least[5]
 let pm_min_deg = vecmin(pm_least)
 let ugf_inv_amp_1_mhz = ugf_least[0]
 let ugf_inv_amp_c_mhz = ugf_least[1]
 let ugf_buf_mhz = ugf_least[2]
 let ugf_out_sf_mhz = ugf_least[3]
 let ugf_vddi_reg_mhz = ugf_least[4]
+let ugf_vddi_ref_mhz = ugf_least[5]
 print pm_inv_amp_1_deg
 print ugf_inv_amp_1_mhz
 print pm_inv_amp_c_deg
@@ -200,6 +207,8 @@ print pm_out_sf_deg
 print ugf_out_sf_mhz
 print pm_vddi_reg_deg
 print ugf_vddi_reg_mhz
+print pm_vddi_ref_deg
+print ugf_vddi_ref_mhz
 print pm_min_deg
 .endc
 .end

@@ -22,8 +22,8 @@ netlists: xschem-netlists $(SECTIONS)
 xschem-netlists: $(XSCHEM_NETS)
 
 # Bench views of the section, made from the SPICE sources
-$(SECTIONS): mk/sections.py spice/hpf.spice spice/gm_lin_n.spice spice/gm_lin_p.spice
-	python3 mk/sections.py spice $@
+$(SECTIONS): mk/sections.py spice/hpf.spice spice/gm_lin_n.spice spice/gm_lin_p.spice $(XSCHEM_OUT)/vddi_reg.spice
+	python3 mk/sections.py spice $(XSCHEM_OUT)/vddi_reg.spice $@
 
 # Netlist one cell as a .subckt in its symbol's port order. xschem gets its
 # own HOME with the user folder made and undo kept in memory, because
