@@ -17,9 +17,9 @@ def im3(time, value, f1, f2, window):
         raise MeasureError(f"tones {f1:g} and {f2:g} Hz leave no two "
                            "third-order products above 0 Hz")
 
-    tone_f1, tone_f2, product_2f1_f2, product_2f2_f1 = tone_amplitudes(
-        time, value, window, [f1, f2, 2 * f1 - f2, 2 * f2 - f1])
-    if min(tone_f1, tone_f2, product_2f1_f2, product_2f2_f1) == 0:
+    tone_f1, tone_f2, product_2f1_f2, product_2f2_f1, product_f2_f1 = tone_amplitudes(
+        time, value, window, [f1, f2, 2 * f1 - f2, 2 * f2 - f1, abs(f2 - f1)])
+    if min(tone_f1, tone_f2, product_2f1_f2, product_2f2_f1, product_f2_f1) == 0:
         raise MeasureError("a tone or product is exactly zero")
 
     # smaller tone is the carrier
@@ -31,9 +31,11 @@ def im3(time, value, f1, f2, window):
         "tone_f2":        tone_f2,
         "product_2f1_f2": product_2f1_f2,
         "product_2f2_f1": product_2f2_f1,
+        "product_f2_f1":  product_f2_f1,
         "dbc_2f1_f2":     dbc_2f1_f2,
         "dbc_2f2_f1":     dbc_2f2_f1,
         "im3_dbc":        max(dbc_2f1_f2, dbc_2f2_f1),
+        "im2_dbc":        20 * np.log10(product_f2_f1 / carrier),
     }
 
 
@@ -61,6 +63,9 @@ def main(argv):
                              "whole periods of both tones")
     parser.add_argument("--names", nargs="+", metavar="NAME",
                         help="figure names, one for each record")
+    parser.add_argument("--im2", metavar="NAME",
+                        help="also print the second-order product at "
+                             "f2 - f1 of a single record under NAME")
     parser.add_argument("--difference", default="improvement_db",
                         metavar="NAME",
                         help="name of the second less the first "
@@ -75,19 +80,26 @@ def main(argv):
     if len(names) != len(records):
         raise MeasureError(f"{len(names)} names for {len(records)} records")
 
+    if options.im2 and len(records) != 1:
+        raise MeasureError("--im2 takes a single record")
+
     results = []
+    second_order = []
     for record in records:
         path = resolve(record)
         time, value = read_record(path)
         try:
-            results.append(im3(time, value, options.f1, options.f2,
-                               options.window)["im3_dbc"])
+            products = im3(time, value, options.f1, options.f2, options.window)
         except MeasureError as error:
             raise MeasureError(f"{path}: {error}") from None
+        results.append(products["im3_dbc"])
+        second_order.append(products["im2_dbc"])
 
     figures = [(name, figure(result, 3)) for name, result in zip(names, results)]
     if len(results) == 2:
         figures.append((options.difference, figure(results[1] - results[0], 3)))
+    if options.im2:
+        figures.append((options.im2, figure(second_order[0], 3)))
     return figures
 
 

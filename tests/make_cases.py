@@ -28,7 +28,8 @@ def row(scale, value):
     return f"{scale: .10e} {value: .10e} \n"
 
 
-def two_tone(seed, lower_dbc, upper_dbc, tone_f1=TONE, tone_f2=TONE, jitter=0.0):
+def two_tone(seed, lower_dbc, upper_dbc, tone_f1=TONE, tone_f2=TONE, jitter=0.0,
+             second_dbc=-50):
     generator = random.Random(seed)
     carrier = min(tone_f1, tone_f2)
 
@@ -43,7 +44,7 @@ def two_tone(seed, lower_dbc, upper_dbc, tone_f1=TONE, tone_f2=TONE, jitter=0.0)
         (2 * F2 - F1,     level(upper_dbc)),
         (3 * F1 - 2 * F2, level(lower_dbc - 12)),
         (3 * F2 - 2 * F1, level(upper_dbc - 15)),
-        (F2 - F1,         level(-50)),
+        (F2 - F1,         level(second_dbc)),
         (2 * F1,          level(-45)),
         (F1 + F2,         level(-42)),
         (2 * F2,          level(-48)),
@@ -171,6 +172,7 @@ CASE_LIST = {
     "im3_weak_f1.txt":      lambda: two_tone(6, -40, -40, tone_f1=TONE / 2),
     "im3_weak_f2.txt":      lambda: two_tone(7, -40, -40, tone_f2=TONE / 2),
     "im3_jitter.txt":       lambda: two_tone(8, -40, -40, jitter=0.2),
+    "im3_im2_m35.txt":      lambda: two_tone(9, -40, -40, tone_f2=TONE / 2, second_dbc=-35),
     "resp_4mhz.txt":        lambda: response(4e6),
     "resp_1mhz.txt":        lambda: response(1e6),
     "resp_4p2mhz.txt":      lambda: response(4.2e6),

@@ -116,6 +116,22 @@ def test_cli_improvement(linearized, plain, improvement):
         result["im3_plain_dbc"] - result["im3_lin_dbc"], abs=0.002)
 
 
+@pytest.mark.parametrize("name, expected", [
+    ("im3_m30.txt", -50),
+    ("im3_weak_f1.txt", -50),
+    ("im3_im2_m35.txt", -35),
+])
+def test_second_order(name, expected):
+    assert measure_case(name)["im2_dbc"] == pytest.approx(expected, abs=0.3)
+
+
+def test_cli_second_order():
+    result = figures(cli("im3_im2_m35.txt", *TONES, "--im2", "im2_dbc"))
+    assert list(result) == ["im3_dbc", "im2_dbc"]
+    assert result["im2_dbc"] == pytest.approx(-35, abs=0.3)
+    assert result["im3_dbc"] == pytest.approx(-40, abs=0.5)
+
+
 def test_cli_names():
     result = figures(cli("im3_m60.txt", "im3_m30.txt", *TONES,
                          "--names", "im3_dbc", "im3_model_dbc",
@@ -160,6 +176,7 @@ def test_no_figure_when_second_record_fails():
     ["im3_m30.txt"],
     ["im3_m30.txt", "im3_m40.txt", "im3_m60.txt", *TONES],
     ["im3_m30.txt", *TONES, "--names", "a", "b"],
+    ["im3_m60.txt", "im3_m40.txt", *TONES, "--im2", "im2_dbc"],
     ["im3_m30.txt", "--f1", "ten", "--f2", "11e6", "--window", "2e-6"],
 ])
 def test_bad_options(args):

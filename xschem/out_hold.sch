@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {L=0.35: 50 nA less leakage when HOLD is high} 240 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=Msn
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -69,8 +69,8 @@ C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {series gate, open in HOLD: at most 9.6 kohm from 0.7 to 1.65 V (slow_cold), and the cell puts 20 fF on X} 540 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=Msp
 L=0.35
-W=3
-nf=1
+W=12
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

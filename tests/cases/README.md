@@ -4,18 +4,19 @@ The records in this folder are made by tests/make_cases.py (run `python3 tests/m
 
 ## 1. Two-tone records
 
-Every two-tone record holds tones at 10 and 11 MHz on a 0.97 V common mode, sampled every 5 ns for 2.25 us. A start-up transient fills the first 0.25 us, which lies outside the 2 us window. The records also carry 10 uV rms of seeded noise and spurs at 1, 8, 13, 20, 21 and 22 MHz, so that a wrong bin reads a wrong level. Their contents are listed below.
+Every two-tone record holds tones at 10 and 11 MHz on a 0.97 V common mode, sampled every 5 ns for 2.25 us. A start-up transient fills the first 0.25 us, which lies outside the 2 us window. The records also carry 10 uV rms of seeded noise and spurs at 8, 13, 20, 21 and 22 MHz, and the second-order product at 1 MHz, so that a wrong bin reads a wrong level. Their contents are listed below.
 
-| File                | Tones (V peak) | 2f1-f2 (dBc) | 2f2-f1 (dBc) |
-|---------------------|----------------|--------------|--------------|
-| im3_m30.txt         | 0.1, 0.1       | -30          | -30          |
-| im3_m40.txt         | 0.1, 0.1       | -40          | -40          |
-| im3_m60.txt         | 0.1, 0.1       | -60          | -60          |
-| im3_lower_worse.txt | 0.1, 0.1       | -40          | -50          |
-| im3_upper_worse.txt | 0.1, 0.1       | -50          | -40          |
-| im3_weak_f1.txt     | 0.05, 0.1      | -40          | -40          |
-| im3_weak_f2.txt     | 0.1, 0.05      | -40          | -40          |
-| im3_jitter.txt      | 0.1, 0.1       | -40          | -40          |
+| File                | Tones (V peak) | 2f1-f2 (dBc) | 2f2-f1 (dBc) | f2-f1 (dBc) |
+|---------------------|----------------|--------------|--------------|-------------|
+| im3_m30.txt         | 0.1, 0.1       | -30          | -30          | -50         |
+| im3_m40.txt         | 0.1, 0.1       | -40          | -40          | -50         |
+| im3_m60.txt         | 0.1, 0.1       | -60          | -60          | -50         |
+| im3_lower_worse.txt | 0.1, 0.1       | -40          | -50          | -50         |
+| im3_upper_worse.txt | 0.1, 0.1       | -50          | -40          | -50         |
+| im3_weak_f1.txt     | 0.05, 0.1      | -40          | -40          | -50         |
+| im3_weak_f2.txt     | 0.1, 0.05      | -40          | -40          | -50         |
+| im3_jitter.txt      | 0.1, 0.1       | -40          | -40          | -50         |
+| im3_im2_m35.txt     | 0.1, 0.05      | -40          | -40          | -35         |
 
 The products are given against the smaller tone. The time step of im3_jitter.txt varies by 20%, as in a record written without `linearize`.
 
