@@ -6,7 +6,7 @@ export PDK_ROOT
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 
-.PHONY: all netlists sim test crossings clean
+.PHONY: all netlists sim test crossings mismatch clean
 all: netlists rtl
 
 include mk/xschem.mk
@@ -31,22 +31,33 @@ test: all
 # --------------------------------------------------------------------------
 #  Crossings, outside CI
 # --------------------------------------------------------------------------
-# Every grid point of the range with the benches of each block; the row
-# verdicts land in build/crossings/rows.txt, misses included.
-CROSSING_CORNERS := tt slow_cold fast_hot ff_lv_hot ff_cold ss_hot ss_cold_plow ff_hot_phigh
+# The specification's range at ss and ff, both supplies and both ends of
+# temperature, with the passives along and against the process. Each bench
+# at each point is one signoff sim of one ngspice, all the cores busy; the
+# row verdicts land in build/crossings/rows.txt, misses included.
+CROSSING_POINTS  := slow_cold ss_lv_hot ss_hv_cold ss_hv_hot ff_lv_cold ff_lv_hot ff_hv_cold fast_hot ss_cold_plow ff_hot_phigh
 CROSSING_BENCHES := ratio stability tune im3 gm_lin wakeup
-CROSSING_JOBS    ?= 6
+CROSSING_JOBS    ?= 8
 
 crossings: all
-	@mkdir -p build/crossings
+	@rm -rf build/crossings && mkdir -p build/crossings
 	@cat signoff/hpf.toml mk/crossings.toml > build/crossings/hpf.toml
-	@status=0; for corner in $(CROSSING_CORNERS); do \
-	  $(SIGNOFF) sim build/crossings/hpf.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
-	    -j $(CROSSING_JOBS) --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
-	  grep -h '^row ' build/crossings/$$corner.log || status=1; \
-	done; \
-	grep -h '^row ' $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_CORNERS))) > build/crossings/rows.txt; \
-	exit $$status
+	@for point in $(CROSSING_POINTS); do for bench in $(CROSSING_BENCHES); do echo $$point $$bench; done; done | \
+	  xargs -P $(CROSSING_JOBS) -n 2 sh -c '$(SIGNOFF) sim build/crossings/hpf.toml $$1 --corner $$0 --samples 0 -j 1 \
+	    --out build/crossings/$$0/$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"' > build/crossings/exits.txt
+	@cat build/crossings/*.log | grep -h '^row ' > build/crossings/rows.txt; cat build/crossings/rows.txt
+	@! grep -v ' exit 0$$' build/crossings/exits.txt
+	@! grep -q ' missed ' build/crossings/rows.txt
+
+# --------------------------------------------------------------------------
+#  Mismatch at typical, outside CI
+# --------------------------------------------------------------------------
+mismatch: all
+	@rm -rf build/mismatch && mkdir -p build/mismatch
+	$(SIGNOFF) sim signoff/hpf.toml im3 --corner tt --samples 100 -j $(CROSSING_JOBS) \
+	  --out build/mismatch/im3 > build/mismatch/im3.log 2>&1
+	$(PYTHON) mk/mismatch.py build/mismatch/im3/spec/values.csv im3_mismatch > build/mismatch/summary.txt
+	@cat build/mismatch/summary.txt
 
 clean:
 	rm -rf build

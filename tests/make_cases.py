@@ -163,6 +163,18 @@ def ground_record():
     return [row(k * STEP, ground(k * STEP)) for k in range(round((SETTLE + WINDOW) / STEP) + 1)]
 
 
+# --------------------------------------------------------------------------
+#  Mismatch runs
+# --------------------------------------------------------------------------
+def values_csv(samples, row="im3_mismatch"):
+    # signoff sim spec/values.csv, with rows of no sample around the samples
+    lines = ["row,where,value,unit,netlist\n", "im3,tt,-68.331,dBc,schematic\n"]
+    for index, value in samples:
+        lines.append(f"{row},tt sample {index},{value},dBc,schematic\n")
+    lines.append("im3_stretch,tt,-68.331,dBc,schematic\n")
+    return lines
+
+
 CASE_LIST = {
     "im3_m30.txt":          lambda: two_tone(1, -30, -30),
     "im3_m60.txt":          lambda: two_tone(2, -60, -60),
@@ -195,6 +207,12 @@ CASE_LIST = {
     "tap_ground.txt":       ground_record,
     "tap_main_ground.txt":  lambda: tap((1, 1), (0, 0), on_ground=True),
     "tap_aux_ground.txt":   lambda: tap((1.26, 1.25), (2, -5), on_ground=True),
+    "mm_five.csv":          lambda: values_csv([(1, -60), (2, -50), (3, -55), (4, -65), (5, -52)]),
+    "mm_worst_first.csv":   lambda: values_csv([(1, -50.5), (2, -60), (3, -55)]),
+    "mm_worst_last.csv":    lambda: values_csv([(3, -50.5), (1, -60), (2, -55)]),
+    "mm_garbled.csv":       lambda: values_csv([(1, -60), (2, "n/a"), (3, -55)]),
+    "mm_one.csv":           lambda: values_csv([(1, -60)]),
+    "mm_other_row.csv":     lambda: values_csv([(1, -60), (2, -55)], row="im3_plain"),
 }
 
 

@@ -188,7 +188,7 @@ def test_bad_options(args):
 # --------------------------------------------------------------------------
 def test_cases_match_generator(tmp_path):
     names = make_cases.write_cases(tmp_path)
-    committed = sorted(path.name for path in CASES.glob("*.txt"))
+    committed = sorted(path.name for path in CASES.iterdir() if path.name != "README.md")
     assert committed == sorted(names)
     match, mismatch, errors = filecmp.cmpfiles(CASES, tmp_path, names, shallow=False)
     assert mismatch == [] and errors == []

@@ -59,7 +59,20 @@ The tap records hold tones at 10 and 11 MHz, 50 mV peak in tap_main.txt, on 0.97
 | tap_aux_ground.txt   | 1.26, 1.25, on ground | 2, -5                  |
 | tap_ground.txt       | the ground node alone | none                   |
 
-## 5. Broken records
+## 5. Mismatch runs
+
+The mismatch records follow the `spec/values.csv` layout of `signoff sim`, one line for each sample of im3_mismatch between two rows of no sample. They are read by mk/mismatch.py, as listed below.
+
+| File               | Samples (dBc)                           | Expected                                   |
+|--------------------|-----------------------------------------|--------------------------------------------|
+| mm_five.csv        | -60, -50, -55, -65, -52                 | worst -50 (sample 2), mean -56.4, sigma 6.107 |
+| mm_worst_first.csv | -50.5, -60, -55                         | worst -50.5 (sample 1)                     |
+| mm_worst_last.csv  | -50.5 (sample 3, listed first), -60, -55 | worst -50.5 (sample 3)                    |
+| mm_garbled.csv     | -60, n/a, -55                           | rejected                                   |
+| mm_one.csv         | -60                                     | rejected, too few samples                  |
+| mm_other_row.csv   | two samples of another row              | rejected, no samples of im3_mismatch       |
+
+## 6. Broken records
 
 The following records must be rejected by both readers.
 
