@@ -5,8 +5,8 @@
 Design failure notes
 ====================
 
-Each note gives a failure met while the first filter was built, its cause
-and its fix. The figures in a note come from ``signoff sim signoff/hpf.toml
+Each note gives a failure met while the filter was built and revised,
+its cause and its fix. The figures in a note come from ``signoff sim signoff/hpf.toml
 BENCH --corner CORNER`` on the schematic netlists of the revision at that
 time, and each note names its bench and corner. The current figures of
 every row are those of the sign-off run in the README.
@@ -33,3 +33,10 @@ every row are those of the sign-off run in the README.
    vm_reference_level
    amp_ratio_regulator
    vddi_reg_mismatch
+   mirror_headroom
+   unit_offset
+   quarter_tap
+   vm_tone
+   amp_ratio_strings
+   wakeup_regulator_slew
+   out_sf_loop_margin

@@ -20,3 +20,15 @@ amplifiers' switching points in step with VM, so it acts as a small error
 on the input of both paths alike and leaves the tap ratio alone. The im3
 bench prints both vm_tone_mv and vm_own_tone_mv, the second against VMH,
 which sits on the same VDDI and carries no pair gates.
+
+In the current filter VM carries 0.55 mV of each 100 mV tone at tt, VMH
+0.70 mV and VDDI 0.89 mV (plain ngspice rerun of the im3 deck with VDDI
+recorded). Doubling the regulator's decoupling capacitor to 10 pF left
+VDDI at 0.90 mV, because at 10 MHz the Miller capacitor ties the pass
+device's gate to VDDI and its 1/gm, not the decoupling capacitor, sets
+VDDI's impedance. VM's tone therefore stays above the 0.5 mV budget at
+several grid points (doc/crossings.rst). Its effect on the cancellation
+is measured directly: the im3 bench prints the tap ratio against VM in
+the running filter (tap_ga_err_pct, tap_gc_err_pct and their phases),
+which reads -0.23% and 0.41 degrees at tt, inside the 1.5% and 1 degree
+shares of the IM3 budget.
