@@ -36,7 +36,7 @@ test: all
 # at each point is one signoff sim of one ngspice, all the cores busy; the
 # row verdicts land in build/crossings/rows.txt, misses included.
 CROSSING_POINTS  := slow_cold ss_lv_hot ss_hv_cold ss_hv_hot ff_lv_cold ff_lv_hot ff_hv_cold fast_hot ss_cold_plow ff_hot_phigh
-CROSSING_BENCHES := ratio stability tune im3 gm_lin wakeup
+CROSSING_BENCHES := ratio stability tune im3 im3_plain gm_lin wakeup
 CROSSING_JOBS    ?= 8
 
 crossings: all

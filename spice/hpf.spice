@@ -2,9 +2,10 @@
 *  hpf.spice  --  second-order Chebyshev gm-C high-pass section
 * ==========================================================================
 * H(s) = s^2 C1 C2 / (s^2 C1 C2 + s C2 Gc + Ga Gb), with X and Y separate.
-* C2 is 0.97 C1, under 1/Q^2 = 1.093: the excess phase of the amplifiers
-* and buffers raises Q, and the lead resistor below takes out the part of
-* it that grows with frequency, so both settings peak alike.
+* C2 is 0.89 C1, under 1/Q^2 = 1.093, because the units' output
+* conductance and the capacitance on X lower Q. The lead resistor below
+* takes out the amplifiers' excess phase, which grows with frequency, so
+* both settings peak alike.
 
 .subckt hpf in out iref pd hold vdd vss
 
@@ -20,7 +21,7 @@ xcas    ncas vm nb vdd vss pcas cas_bias
 
 * integrating capacitors
 xc1     in x  sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-xc2     ylead vss sky130_fd_pr__cap_mim_m3_1 W=69 L=69 MF=1
+xc2     ylead vss sky130_fd_pr__cap_mim_m3_1 W=66 L=66 MF=1
 
 * phase lead
 * About 1.4 kohm in series with C2 gives a lead of w R C2, which grows with
