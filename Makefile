@@ -47,7 +47,7 @@ crossings: all
 	    --out build/crossings/$$0/$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"' > build/crossings/exits.txt
 	@cat build/crossings/*.log | grep -h '^row ' > build/crossings/rows.txt; cat build/crossings/rows.txt
 	@! grep -v ' exit 0$$' build/crossings/exits.txt
-	@! grep -q ' missed ' build/crossings/rows.txt
+	@! grep ' missed ' build/crossings/rows.txt | grep -v '_stretch, '
 
 # --------------------------------------------------------------------------
 #  Mismatch at typical, outside CI

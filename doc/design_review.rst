@@ -1,5 +1,5 @@
 .. ==========================================================================
-..  design_review.rst  --  review of the plan, cases and their runs
+..  design_review.rst  --  review cases of the plan and their runs
 .. ==========================================================================
 
 Design review
@@ -9,14 +9,19 @@ Design review
 ---------
 
 The plan was reviewed before design work by reading and hand calculation,
-and a second reading added three cases. Each case that held is entered
-below with its severity, the fix and the run that covers it. Unless a row
-says otherwise, its figures come from ``signoff run signoff/hpf.toml`` on
-the schematic netlists, the run whose table is in the README. Rows R4, R7
-and S2 were rerun bench by bench with ``signoff sim`` after the hold path
-and the out_sf change went in.
+and reviewed again after the first filter missed IM3 inside the
+specification's range. A third reading, of the revised circuit, added the
+cases V1 to V6. Each case is entered below with its severity, the fix and
+the run that covers it. Figures marked (run) come from the whole
+``signoff run signoff/hpf.toml`` whose table is in the README, and figures
+marked (grid) from the ``make crossings`` run recorded in
+doc/crossings.rst. Both are on the schematic netlists unless a row names
+the extracted view.
 
-The table lists every case.
+2. First review
+---------------
+
+The cases of the first review are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -32,111 +37,202 @@ The table lists every case.
        the pair's tail at or below 0 V.
      - high
      - Strong pfet_01v8_lvt over a weak L = 1 um nfet_01v8 in the
-       inverters; pair gates on a tap at half of each feedback string.
-     - tune at slow_cold, where vddi_reg sits in dropout: VM 0.973 V,
-       least tail margin 0.16 V; im3 -54.3 dBc and fc_4mhz 4.002 MHz at
-       slow_cold. Met.
+       inverters, pair gates on a tap at half of each feedback string,
+       and VDDI regulated so that VM sits near 1.0 V.
+     - tune prints VM and the least tail margin: VM 0.97 V and margin
+       0.16 V at slow_cold and at ss_cold_plow, where vddi_reg sits in
+       dropout (grid). Met.
    * - R2
      - Fast and hot at 1.62 V is worse than slow_cold for the pairs.
      - medium
-     - vddi_reg holds VM near 1.02 V at 1.62 V. tune, im3 and the
-       regulator benches ran at five crossings from extra corner tables
-       in a copy of the configuration.
-     - im3 -45.8 dBc at ff, 85 C, 1.62 V. ff at 1.98 V and -40 C misses
-       im3 (-37.2 dBc); recorded in doc/crossings.rst and
-       signoff/pending (crossings).
+     - Regulated VDDI, cascoded units with a wide-swing mirror (see
+       R10 to R14).
+     - im3 at every grid point, and the crossing rows im3_ff_lv_hot,
+       im3_ff_hv_cold and im3_ss_lv_hot in CI. Met.
    * - R3
      - The sequencer's clocked flops would draw about 2 uA in
        power-down, and d_cosim hides it.
      - high
      - The counter and synchroniser sit behind the kit clock gate,
-       enabled by WAKE alone; every flop is cleared in power-down.
-     - pd at fast_hot with CLK running: 0.70 uA. The routed sequencer
-       at transistor level is not in the deck yet (seq_flow pending).
+       enabled by WAKE alone, and every flop is cleared in power-down.
+     - pd at fast_hot with CLK running (run). The routed sequencer at
+       transistor level is not in the deck yet (pending).
    * - R4
      - Regular hold switches do not conduct when slow and cold, and
        switches to VM cannot silence OUT, because C1 drives its whole
        input current through VM.
      - high
-     - lvt transmission gates, W = 20 um, to VMH, a second replica;
-       out_hold parts out_sf from X and holds its input at VM through
-       a 0.9 MHz low-pass.
-     - hold_feedthrough (wakeup bench): -41.7 dB at tt, -42.3 dB at
-       slow_cold, -41.9 dB at fast_hot, and -42.7 and -37.6 dB at the
-       ff_lv_hot and ss_hot crossings. Met.
-     - lvt transmission gates, W = 20 um.
-     - wakeup prints OUT's 10 MHz feedthrough in the last 0.5 us of
-       HOLD: -9.7 to -4.0 dB of the final tone over the corners. VM's
-       impedance at 10 MHz sets it, so HOLD keeps the integrators from
-       drifting but does not silence an in-band tone. Open, no limit.
+     - lvt transmission gates to VMH, a second replica; out_hold parts
+       out_sf from X and holds its input at VM through a 0.9 MHz
+       low-pass.
+     - hold_feedthrough, a row of the project on the wakeup bench, at
+       the three corners (run) and every grid point (grid). Met.
    * - R5
      - The reference current kept flowing in power-down.
      - high
      - Series switch on IREF inside bias, opened by PD; the bench
        reference is a pfet mirror counted on VDD.
-     - pd at fast_hot with the 4 MHz IREF applied: 0.70 uA. Met.
+     - pd at fast_hot with the 4 MHz IREF applied (run). Met.
    * - R6
      - The response budget was overspent at typical.
      - high
-     - Flat loss removed by the bootstrapped follower in out_sf; a
-       300 ohm lead resistor in series with C2 for the excess phase, and
-       C2/C1 pre-compensated for the rest.
-     - tune: gain errors within 0.33 dB and peak errors within 0.41 dB
-       at every corner; -0.14 and +0.36 dB peak at tt. Met.
+     - Flat loss removed by the bootstrapped follower in out_sf; a lead
+       resistor of about 1.4 kohm in series with C2 for the excess
+       phase, and C2/C1 pre-compensated for the rest.
+     - tune gain and peak rows at the three corners (run) and at every
+       grid point (grid). Met.
    * - R7
      - X carries 0.2 to 0.38 pF, not 0.1 pF.
      - medium
-     - Short-L mirrors without source resistors; out_sf input
-       bootstrapped (1.4 fF).
-     - tune prints an estimate of the X capacitance from two AC points:
-       0.08 pF at tt, 0.18 pF at slow_cold, of which out_hold adds
-       20 fF (blk_out_hold).
-       0.10 pF at tt, 0.11 pF at slow_cold.
+     - Short-L mirrors without source resistors, out_sf input
+       bootstrapped, C2 trimmed against the measured load (see V1).
+     - tune prints an estimate of the X capacitance, 0.53 to 0.76 pF
+       over the grid with out_sf's input lag (grid).
    * - R8
      - The block diagram shorted X to Y.
      - high
      - X and Y separate; IN to Y must be band-pass.
-     - tune prints in_y_bandpass = 1 at every corner. Met.
+     - tune prints in_y_bandpass at every corner (run).
    * - R9
      - A model of per-unit Gm1 and Gm3 predicts about -84 dBc.
      - medium
-     - Equal RC at both taps (trim gate on the -10/8 tap); the model
+     - Equal RC at both taps (trim gate on the -18/14 tap). The model
        is not built.
-     - ratio prints the tap phase difference at 11 MHz: 0.47 degrees
-       at tt. The model is not built (pending).
+     - ratio prints the tap phase difference at 11 MHz, 0.18 to 0.58
+       degrees over the grid (grid). The model is pending.
    * - S1
      - The settle count survives power-down, so a second wake-up can
        skip it.
      - high
      - WAKE low clears the synchroniser, the count and READY
-       asynchronously; the clear is released through the two-flop
+       asynchronously, and the clear is released through the two-flop
        synchroniser.
      - seq_bench checks a second wake-up after READY and WAKE low
-       pulses of 40 and 10 ns: 0 failures, 0 unknowns after reset.
-       The planted fault seq_hold_with_pd, HOLD released with PD, is
-       caught with 3438 failures.
+       pulses of 40 and 10 ns, and the planted fault seq_hold_with_pd
+       is caught (run).
    * - S2
      - OUT has no defined load, and a plain follower loses 0.8 dB into
        the next section.
      - high
      - Every filter bench loads OUT with a second section at the same
        setting; out_sf is a flipped voltage follower with a
-       bootstrapped drain (gain 1.004), at 1.5 times the plain current
-       so that it adds at most -65 dBc.
-     - tune gain errors at both settings: -0.05 and +0.12 dB at tt.
-       bootstrapped drain (gain 1.007).
-     - tune gain errors at both settings: +0.025 and +0.30 dB at tt.
-       Met at every corner.
+       bootstrapped drain.
+     - tune gain errors at both settings (run, grid). Met.
    * - S3
      - A plain pair and mirror give about 10% output conductance, so Q
        moves with setting and corner.
      - high
-     - Output-side cascode with a VM-tracking bias (cas_bias), a wider
-       pair at lower current, and VDDI regulated by vddi_reg so that VM
-       stays 0.6 V or more under VDD. This halves the unit's output
-       conductance at tt. A mirror cascode has no headroom at
-       fast_hot.
-     - function 37.4 dB at tt and 37.2 dB at fast_hot; peak errors
-       within 0.41 dB at both settings and all three corners. Of the
-       crossings, ss, 1.62 V, -40 C with passives low misses
-       peak_1mhz by 0.04 dB (doc/crossings.rst).
+     - Units cascoded on both sides with a wide-swing cascoded mirror,
+       and VM held near 1.0 V by vddi_reg.
+     - The gm_lin bench prints the output conductance as a share of
+       Gm, 1.9 to 3.5% over the grid (grid).
+
+3. Second review
+----------------
+
+The cases of the second review, made after the first filter missed IM3
+at three points of the range, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R10
+     - A switch from X to VM cannot silence OUT during HOLD.
+     - high
+     - hold_sw returns X and Y to VMH, and out_hold takes out_sf's input
+       from VM and parts it from X.
+     - hold_feedthrough on the wakeup bench at every corner (run) and
+       every grid point (grid). Met.
+   * - R11
+     - A narrower pair at the same tap closes VM's window at slow_cold.
+     - high
+     - The tap stays at half. VM is held near 1.0 V by vddi_reg, and the
+       units were cascoded on both sides with a wide-swing mirror, which
+       bought the linearity without a lower tap (doc/failures,
+       quarter_tap and mirror_headroom).
+     - tune prints the tail margin at every grid point, at least
+       0.16 V (grid), and im3 holds at every grid point. Met.
+   * - R12
+     - A gm_lin bench with its output held at VM cannot see the mirror
+       failure at 1.62 V.
+     - high
+     - The gm_lin bench drives the output with a source that carries
+       the two tones on X's DC level, and reads the current in it.
+     - gm_lin at every grid point (grid), and its row in
+       signoff/gm_lin.toml on the drawn cell.
+   * - R13
+     - The model's unit polynomial cannot be fitted from a gm_lin sweep.
+     - medium
+     - The fit will use a gm_lin with its aux input at VM.
+     - Not run: the model is pending.
+   * - R14
+     - The IM3 budget had no share for VM's tone.
+     - high
+     - Four replica inverters in parallel, the regulator and the hold
+       switches on replicas of their own, and the tap ratio measured
+       against VM in the running filter.
+     - im3 prints VM's tone, 0.21 to 0.69 mV of each 100 mV tone over
+       the grid, over the 0.5 mV budget at five points (pending,
+       vm_tone). The tap ratio against VM stays within -2.5% and 0.54
+       degrees (grid).
+
+4. Review of the revision
+-------------------------
+
+The revised circuit was read once more against its netlists. The cases
+below were raised, and each was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - V1
+     - X carries 0.27 to 0.55 pF, which divides the input against C1 and
+       moves the gain, and extraction will add more.
+     - medium
+     - C2 trimmed against the measured load, 66 um after out_sf's input
+       lag raised it.
+     - tune prints the X estimate and the gain errors at every grid
+       point (grid); the extracted gm_lin is simulated in every bench.
+   * - V2
+     - The reference's start-up and its core loop were not shown.
+     - high
+     - Start-up devices Ms1 to Ms3 in vddi_reg sense the reference's
+       own amplifier, and the stability bench opens the core loop.
+     - startup at the three corners and pm_vddi_ref_deg in stability
+       (run, grid). Met.
+   * - V3
+     - The regulator slews too slowly for HOLD to settle before its
+       release.
+     - high
+     - Error amplifier tail of about 26 uA, HOLD count of 20 cycles
+       (doc/failures, wakeup_regulator_slew).
+     - wakeup and hold_feedthrough at every corner (run) and grid
+       point (grid). Met.
+   * - V4
+     - The lead resistor's value was not stated against C2.
+     - low
+     - About 1.4 kohm (res_high_po 5.73 x 24 um), stated in hpf.spice.
+     - tune peak rows at both settings (run, grid).
+   * - V5
+     - out_sf's share of the IM3 was not printed.
+     - medium
+     - im3 prints IM3 at X beside IM3 at OUT.
+     - im3_x_dbc within 2.3 dB of im3_dbc over the grid (grid).
+   * - V6
+     - VM's tone is a poor proxy for the tap ratio error that it causes.
+     - medium
+     - im3 measures both taps against VM in the running filter.
+     - tap_ga_err_pct and tap_gc_err_pct with their phases at every
+       grid point (grid).

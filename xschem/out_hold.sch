@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l10 sig_type=std_logic lab=holdb}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=sfin}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {series gate, open in HOLD: at most 9.6 kohm from 0.7 to 1.65 V (slow_cold), and the cell puts 20 fF on X} 540 45 0 0 0.2 0.2 {}
+T {series gate, open in HOLD: W = 4 keeps its resistance small against the 4.4 kohm input lag of out_sf, so the lag pole moves little over the corners} 540 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=Msp
 L=0.35
 W=12
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 920 30 0 0 {name=l13 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 880 0 0 1 {name=l14 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l15 sig_type=std_logic lab=sfin}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {the pfet carries above about 1.1 V, where the nfet is off at 1.62 V; W = 3 keeps the gate under -85 dBc at slow_cold} 840 45 0 0 0.2 0.2 {}
+T {the pfet carries above about 1.1 V, where the nfet is off at 1.62 V; 12 um for the same reason as the nfet} 840 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=Mhn
 L=0.15
 W=1

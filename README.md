@@ -1,8 +1,8 @@
 # duffel-hpf
 
-duffel-hpf is a hard macro for the baseband of a 1.8 V SKY130 radio or FMCW radar receiver. It is a tunable second-order, 1 dB-ripple Chebyshev gm-C high-pass filter whose cutoff is set to 1 or 4 MHz by a reference current. Each of its three transconductors cancels the third-order distortion of its differential pairs by feedforward: two unit transconductors driven through a gain -1 inverter amplifier, less one driven through a gain -10/8 inverter amplifier, leave 0.375 of one unit's gm. A power-down input and a wake-up sequencer hold the filter at signal ground until its bias has settled.
+duffel-hpf is a hard macro for the baseband of a 1.8 V SKY130 radio or FMCW radar receiver. It is a tunable second-order, 1 dB-ripple Chebyshev gm-C high-pass filter whose cutoff is set to 1 or 4 MHz by a reference current. Each of its three transconductors cancels the third-order distortion of its differential pairs by feedforward: two unit transconductors driven through a gain -1 inverter amplifier, less one driven through a gain -18/14 inverter amplifier, leave 0.36 of one unit's gm. The pair gates take the amplifiers' outputs from a tap at half of each feedback string. Every unit takes VM, the switching point of a replica inverter, as its reference, and a regulator holds the inverters' supply VDDI so that VM sits near 1.0 V at every corner. A power-down input and a wake-up sequencer hold the filter at signal ground until its bias has settled.
 
-This is the first whole filter on transistors, simulated from its schematics. It meets every row of the specification at every corner on the schematic but for the model's, which is not built, and the open parts are listed in `signoff/pending`. The transconductor is not drawn yet, so nothing here is signed off.
+This is the second revision on transistors, simulated from its schematics. It holds IM3 over the specification's whole range of process, supply and temperature, and the open parts are listed in `signoff/pending`. Nothing here is signed off until `signoff` ends with SIGNOFF PASS.
 
 ## 1. Block diagram
 
@@ -19,13 +19,13 @@ X and Y are separate nets. Gb and Gc deliver their current into X, Ga into Y, an
                     v                          |
   Y ----------------+--------[buf_b]--[Gb gm_lin_p]
   |
-  300 ohm lead resistor, then C2 (61.5 x 61.5 um MIM) to VSS
+  1.4 kohm lead resistor (res_high_po 5.73 x 24 um), then C2 (66 x 66 um MIM) to VSS
 
-  hold_sw: X and Y to VMH while HOLD     vm_replica: VM, and VMH for hold_sw alone, 1.8 pF MIM each
+  hold_sw: X and Y to VMH while HOLD     vm_replica: VM, VMH for hold_sw alone, VMR for vddi_reg alone
   out_hold: out_sf's input parted from X and held at VM (through a 0.9 MHz low-pass) while HOLD
   bias: IREF switch and tail mirror (NB), NBF, both gated by PD
-  vddi_reg: VDDI regulated so that a second vm_replica meets a bandgap reference, off in PD
-  cas_bias: cascode gate NCAS, about VM + 0.25 V
+  vddi_reg: bandgap-referenced regulator for VDDI, sensing VMR, off in PD
+  cas_bias: cascode gates NCAS (about VM + 0.27 V) and PCAS for the units' wide-swing mirrors
   hpf_seq (SystemVerilog, gated clock, routed in sky130hd): CLK, RST_N, WAKE -> PD, HOLD, READY
 ```
 
