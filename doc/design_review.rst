@@ -177,8 +177,8 @@ at three points of the range, are listed below.
      - Four replica inverters in parallel, the regulator and the hold
        switches on replicas of their own, and the tap ratio measured
        against VM in the running filter.
-     - im3 prints VM's tone, 0.21 to 0.69 mV of each 100 mV tone over
-       the grid, over the 0.5 mV budget at five points (pending,
+     - im3 prints VM's tone, 0.21 to 0.70 mV of each 100 mV tone over
+       the grid, over the 0.5 mV budget at four points (pending,
        vm_tone). The tap ratio against VM stays within -2.5% and 0.54
        degrees (grid).
 
@@ -229,7 +229,7 @@ below were raised, and each was run.
      - out_sf's share of the IM3 was not printed.
      - medium
      - im3 prints IM3 at X beside IM3 at OUT.
-     - im3_x_dbc within 2.3 dB of im3_dbc over the grid (grid).
+     - im3_x_dbc within 2.6 dB of im3_dbc over the grid (grid).
    * - V6
      - VM's tone is a poor proxy for the tap ratio error that it causes.
      - medium
