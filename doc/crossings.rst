@@ -234,7 +234,31 @@ and -44.2 dBc), and peak_4mhz at ss, 1.98 V, -40 C (-0.52 dB with C2 of
 degrees before the fix in doc/failures, out_sf_loop_margin) has no
 locked corner with its passives, so it is kept by this grid alone.
 
-4. Not run
+4. Mismatch at typical
+----------------------
+
+``make mismatch`` ran im3 at tt with 100 mismatch samples on commit
+b2f5e41 (the sources of the grid run), on the schematic netlists, from
+08:29 to 09:10 UTC with five runs at a time. mk/mismatch.py summarised
+the samples as listed below, and the run's own log gave the spread of the
+other figures.
+
+=============================  ===========  ===========  =========
+figure                         worst        mean         sigma
+=============================  ===========  ===========  =========
+IM3 (dBc)                      -55.9 (88)   -63.7        3.46
+IM3 at X (dBc)                 -55.4                     3.41
+f2-f1 (dBc)                    -29.4                     6.88
+VM tone (mV)                   0.67                      0.031
+Ga tap ratio error (%)         -1.51 to +1.26            0.52
+Ga tap phase (deg)             0.67                      0.094
+=============================  ===========  ===========  =========
+
+Every sample holds the -44 dBc limit with 11.9 dB to spare. The second
+order product at 1 MHz, which the pair offsets make, reaches -29.4 dBc
+in the worst sample against -51.2 dBc without mismatch. It has no limit.
+
+5. Not run
 ----------
 
 The grid runs no mismatch, and the pd, power, noise, function and

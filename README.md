@@ -124,30 +124,34 @@ Both plots are made by `python3 doc/plots/plot_results.py build/signoff/hpf/spec
 
 ## 4. Use
 
-Two commands run on a fresh machine from the project's root. The first builds the netlists and the sequencer and simulates the filter at typical, printing its response figures and its rejection of a 0.4 MHz tone. The second runs the measurement tests and the whole sign-off.
+Two commands run on a fresh machine from the project's root. The first builds the netlists and the sequencer and simulates the filter at typical, printing its response figures and its rejection of a 0.4 MHz tone. The second runs the measurement tests and the whole sign-off of both configurations.
 
 ```
 make sim
 make test
 ```
 
-`make test` is the project's test command, which `.ci/run` calls. It runs pytest on the measurement scripts, prints `signoff/pending`, and runs `signoff run signoff/hpf.toml`. A whole sign-off takes about 5 minutes on 8 cores.
+`make test` is the project's test command, which `.ci/run` calls. It runs pytest on the measurement scripts, prints `signoff/pending`, draws gm_lin, and runs `signoff run` on signoff/gm_lin.toml and signoff/hpf.toml. Two longer records run outside CI: `make crossings` runs the main benches over the ten points of the range in doc/crossings.rst, and `make mismatch` runs im3 at tt with 100 mismatch samples and prints the worst, the mean and the spread.
 
-The project needs these tools on the machine: ngspice 45 with XSPICE and its ivlng co-simulation library, xschem, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff` means signed off. While rows stand in `signoff/pending`, it ends with SIGNOFF OPEN.
+The project needs these tools on the machine: ngspice 45 with XSPICE and its ivlng co-simulation library, xschem, Magic, Netgen, KLayout, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff` means signed off. While rows stand in `signoff/pending`, it ends with SIGNOFF OPEN.
 
 ## 5. Sources
+
+The sources are laid out as listed below.
 
 | path | contents |
 |------|----------|
 | xschem/ | leaf cells as xschem schematics and symbols (inv_amp_1, inv_amp_c, vm_replica, unit_gm, cas_bias, buf, bias, vddi_reg, out_sf, hold_sw, out_hold) |
 | spice/ | the levels above: gm_lin_n, gm_lin_p, hpf |
+| layout/ | the Magic Tcl script that draws gm_lin_n and gm_lin_p |
 | rtl/ | the sequencer |
 | benches/ | one ngspice deck per bench, the sequencer driver and the block benches |
-| measure/ | IM3 by FFT, the ideal response, wake-up envelope and rejection |
-| tests/ | pytest tests of the measurements, their records in tests/cases, the planted fault in tests/faults |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| doc/ | the design review table, failure notes and plots |
+| measure/ | IM3 and IM2 by FFT, tone amplitude and tap ratio, the ideal response, wake-up envelope and rejection |
+| mk/ | make fragments, the bench views of the section (sections.py), the LVS schematics, the grid's tables and the mismatch summary |
+| tests/ | pytest tests of the measurements, their records in tests/cases, the planted faults in tests/faults |
+| signoff/ | the configurations, the copy of the locked limits and the pending list |
+| doc/ | the design review table, the crossing record, the layout, failure notes and plots |
 
-The planted fault `tests/faults/aux_gain_1.patch` builds the -10/8 amplifier with the -1 amplifier's resistor count, and the sign-off checks that amp_ratio then fails.
+The planted faults are `tests/faults/aux_gain_1.patch`, which builds the -18/14 amplifier with the -1 amplifier's resistor count and must fail amp_ratio, `tests/faults/seq_hold_with_pd.patch`, a sequencer that releases HOLD with PD, which must fail seq_bench, and `tests/faults/layout_cross.patch`, a common-centroid pair wired across in the layout, which must fail LVS.
 
-The design is described in doc/design_review.rst and in the failure notes in doc/failures/.
+The design is described in doc/design_review.rst, doc/crossings.rst, doc/vddi_reg.rst, doc/layout.rst and the failure notes in doc/failures/.
