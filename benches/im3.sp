@@ -39,9 +39,11 @@ cl      outl 0 0.5p
 set num_threads=1
 
 * cutoff search, 4 MHz
-set lo = 1e-6
-set hi = 400e-6
-repeat 18
+* 8 to 250 uA spans the range's 14 to 149 uA with room for mismatch, and
+* 13 halvings leave 0.04% in IREF
+set lo = 8e-6
+set hi = 250e-6
+repeat 13
   let mid = sqrt($lo * $hi)
   set mid = "$&mid"
   alterparam iref = $mid
