@@ -7,10 +7,11 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 
 .PHONY: all netlists sim test crossings mismatch clean
-all: netlists rtl
+all: netlists rtl layout
 
 include mk/xschem.mk
 include mk/rtl.mk
+include mk/layout.mk
 
 # --------------------------------------------------------------------------
 #  Main job: the filter at typical
@@ -26,6 +27,7 @@ test: all
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	@echo "== signoff/pending"
 	@cat signoff/pending
+	$(SIGNOFF) run signoff/gm_lin.toml
 	$(SIGNOFF) run signoff/hpf.toml
 
 # --------------------------------------------------------------------------

@@ -6,8 +6,6 @@
 * of the whole section.
 .options reltol=1e-4
 
-.include ../spice/gm_lin_n.spice
-
 * supplies
 vdd     vdd  0 {vdd}
 vddr    vddr 0 {vdd}

@@ -5,8 +5,6 @@
 .param iref_lin=70u iref_plain=25u iref_load=70u
 .options reltol=1e-4
 
-.include ../spice/gm_lin_n.spice
-.include ../spice/gm_lin_p.spice
 .include ../spice/hpf.spice
 .include ../build/spice/sections.spice
 

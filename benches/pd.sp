@@ -4,8 +4,6 @@
 * ==========================================================================
 * Run through benches/tuned.py, which sets iref_high for the 4 MHz cutoff.
 
-.include ../spice/gm_lin_n.spice
-.include ../spice/gm_lin_p.spice
 .include ../spice/hpf.spice
 .include seq_drive.spice
 

@@ -4,7 +4,6 @@
 * ==========================================================================
 .param iref=75u
 
-.include ../spice/gm_lin_n.spice
 
 * supplies
 vdd     vdd  0 {vdd}

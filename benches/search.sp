@@ -7,8 +7,6 @@
 * puts the cutoff in place of TARGET_HZ.
 .param iref=20u
 
-.include ../spice/gm_lin_n.spice
-.include ../spice/gm_lin_p.spice
 .include ../spice/hpf.spice
 
 * supplies

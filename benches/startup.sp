@@ -4,8 +4,6 @@
 * ==========================================================================
 .param iref=75u
 
-.include ../spice/gm_lin_n.spice
-.include ../spice/gm_lin_p.spice
 .include ../spice/hpf.spice
 
 * supplies

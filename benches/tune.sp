@@ -4,8 +4,6 @@
 * ==========================================================================
 .param iref=20u
 
-.include ../spice/gm_lin_n.spice
-.include ../spice/gm_lin_p.spice
 .include ../spice/hpf.spice
 
 * supplies
@@ -95,35 +93,13 @@ end
 op
 let vm_v = v(xdut.vm)
 print vm_v
-let tail_margin_v = 10
-let tail_margin_v = min(tail_margin_v, @m.xdut.xga.xu1.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xga.xu1.xm5.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_margin_v = min(tail_margin_v, @m.xdut.xga.xu2.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xga.xu2.xm5.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_margin_v = min(tail_margin_v, @m.xdut.xga.xu3.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xga.xu3.xm5.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_margin_v = min(tail_margin_v, @m.xdut.xgb.xu1.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgb.xu1.xm5.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_margin_v = min(tail_margin_v, @m.xdut.xgb.xu2.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgb.xu2.xm5.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_margin_v = min(tail_margin_v, @m.xdut.xgb.xu3.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgb.xu3.xm5.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_margin_v = min(tail_margin_v, @m.xdut.xgc.xu1.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgc.xu1.xm5.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_margin_v = min(tail_margin_v, @m.xdut.xgc.xu2.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgc.xu2.xm5.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_margin_v = min(tail_margin_v, @m.xdut.xgc.xu3.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgc.xu3.xm5.msky130_fd_pr__nfet_01v8[vdsat])
-print tail_margin_v
 
-* room over X: both pfets of every unit on X, at X's own level
+* X's level against VM, and VDDI
+* The tail and mirror margins are not printed: they read the units'
+* devices by name, which the extracted gm_lin does not keep.
 let x_offset_mv = (v(xdut.x) - v(xdut.vm)) * 1e3
 let vddi_v = v(xdut.vddi)
-let mirror_margin_v = 10
-let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgb.xu1.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgb.xu1.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgb.xu1.xm4c.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgb.xu1.xm4c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgb.xu2.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgb.xu2.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgb.xu2.xm4c.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgb.xu2.xm4c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgb.xu3.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgb.xu3.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgb.xu3.xm4c.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgb.xu3.xm4c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgc.xu1.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgc.xu1.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgc.xu1.xm4c.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgc.xu1.xm4c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgc.xu2.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgc.xu2.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgc.xu2.xm4c.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgc.xu2.xm4c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgc.xu3.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgc.xu3.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mirror_margin_v = min(mirror_margin_v, @m.xdut.xgc.xu3.xm4c.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xgc.xu3.xm4c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-print x_offset_mv vddi_v mirror_margin_v
+print x_offset_mv vddi_v
 
 * X capacitance and IN to Y shape, 4 MHz setting
 ac dec 40 1e5 2e8

@@ -5,8 +5,6 @@
 * Run through benches/tuned.py, which sets iref_low and iref_high. One
 * sequencer wakes a filter at each setting, because d_cosim runs once.
 
-.include ../spice/gm_lin_n.spice
-.include ../spice/gm_lin_p.spice
 .include ../spice/hpf.spice
 .include seq_drive.spice
 

@@ -261,7 +261,12 @@ in the worst sample against -51.2 dBc without mismatch. It has no limit.
 5. Not run
 ----------
 
-The grid runs no mismatch, and the pd, power, noise, function and
+The grid was run on the schematic before gm_lin was drawn. The drawn
+cells' wiring then raised the 4 MHz peak by 0.5 to 0.9 dB, and the lead
+resistor was lengthened from 24 to 44 um to take it out (see the pending
+row of gain_4mhz). The grid has not been run again on the extracted
+cells, because each point then takes about three times as long; it
+stands in signoff/pending. The grid runs no mismatch, and the pd, power, noise, function and
 startup benches run at the three locked corners only. Every figure here
 is from the schematic; the extracted gm_lin is simulated in the sign-off
 run.

@@ -77,7 +77,7 @@ The cases of the first review are listed below.
      - The response budget was overspent at typical.
      - high
      - Flat loss removed by the bootstrapped follower in out_sf; a lead
-       resistor of about 1.4 kohm in series with C2 for the excess
+       resistor of about 2.6 kohm in series with C2 for the excess
        phase, and C2/C1 pre-compensated for the rest.
      - tune gain and peak rows at the three corners (run) and at every
        grid point (grid). Met.
@@ -223,7 +223,7 @@ below were raised, and each was run.
    * - V4
      - The lead resistor's value was not stated against C2.
      - low
-     - About 1.4 kohm (res_high_po 5.73 x 24 um), stated in hpf.spice.
+     - About 2.6 kohm (res_high_po 5.73 x 44 um, lengthened from 24 um for the drawn gm_lin), stated in hpf.spice.
      - tune peak rows at both settings (run, grid).
    * - V5
      - out_sf's share of the IM3 was not printed.

@@ -24,9 +24,10 @@ xc1     in x  sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
 xc2     ylead vss sky130_fd_pr__cap_mim_m3_1 W=66 L=66 MF=1
 
 * phase lead
-* About 1.4 kohm in series with C2 gives a lead of w R C2, which grows with
-* frequency as the amplifiers' and buffers' lag does.
-xrlead  y ylead vss sky130_fd_pr__res_high_po W=5.73 L=24
+* About 2.6 kohm in series with C2 gives a lead of w R C2, which grows with
+* frequency as the amplifiers' and buffers' lag does. The drawn gm_lin's
+* wiring adds lag, so the length went from 24 to 44 um with the layout.
+xrlead  y ylead vss sky130_fd_pr__res_high_po W=5.73 L=44
 
 * buffers
 xbufa   x ba ba nbf vdd vss buf

@@ -1,10 +1,7 @@
-.. ==========================================================================
-..  index.rst  --  design failure notes
-.. ==========================================================================
-
+.. ===================================================================..  index.rst  --  design failure notes
+.. ===================================================================
 Design failure notes
-====================
-
+=============
 Each note gives a failure met while the filter was built and revised,
 its cause and its fix. The figures in a note come from ``signoff sim signoff/hpf.toml
 BENCH --corner CORNER`` on the schematic netlists of the revision at that
@@ -40,3 +37,6 @@ every row are those of the sign-off run in the README.
    amp_ratio_strings
    wakeup_regulator_slew
    out_sf_loop_margin
+   layout_tap_coupling
+   layout_channel_short
+   layout_string_load

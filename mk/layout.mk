@@ -1,0 +1,32 @@
+# ------------------------------------------------------------
+# layout.mk  drawn gm_lin, its LVS schematics and the plot
+# ------------------------------------------------------------
+
+MAGIC         ?= magic
+PYTHON_EXE    ?= python3
+MAGIC_RC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_OUT    := build/layout
+LVS_OUT       := build/lvs
+LAYOUT_CELLS  := gm_lin_n gm_lin_p
+LAYOUT_GDS    := $(addprefix $(LAYOUT_OUT)/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+LVS_NETS      := $(addprefix $(LVS_OUT)/,$(addsuffix .spice,$(LAYOUT_CELLS)))
+LVS_CHILDREN  := $(addprefix $(XSCHEM_OUT)/,inv_amp_1.spice inv_amp_c.spice unit_gm.spice)
+LAYOUT_PLOT   := doc/plots/gm_lin_layout.png
+
+.PHONY: layout layout-plot
+layout: $(LAYOUT_GDS) $(LVS_NETS)
+layout-plot: $(LAYOUT_PLOT)
+
+# One script draws both polarities; the log keeps Magic's own messages.
+$(LAYOUT_OUT)/gm_lin_%.gds: layout/gm_lin.tcl
+	@mkdir -p $(@D)
+	printf 'quit -noprompt\n' | POLARITY=$* LAYOUT_OUT=$(@D) $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) \
+	  layout/gm_lin.tcl > $(@D)/gm_lin_$*.log 2>&1
+	@! grep -Eq '^Error|Error parsing' $(@D)/gm_lin_$*.log || { grep -E '^Error|Error parsing' $(@D)/gm_lin_$*.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "$@: not written"; exit 1; }
+
+$(LVS_OUT)/%.spice: mk/lvs.py spice/%.spice $(LVS_CHILDREN)
+	python3 mk/lvs.py $* spice $(XSCHEM_OUT) $@
+
+$(LAYOUT_PLOT): mk/plot_layout.py $(LAYOUT_OUT)/gm_lin_n.gds
+	$(PYTHON_EXE) mk/plot_layout.py $(LAYOUT_OUT)/gm_lin_n.gds gm_lin_n $@ 1000

@@ -19,7 +19,7 @@ X and Y are separate nets. Gb and Gc deliver their current into X, Ga into Y, an
                     v                          |
   Y ----------------+--------[buf_b]--[Gb gm_lin_p]
   |
-  1.4 kohm lead resistor (res_high_po 5.73 x 24 um), then C2 (66 x 66 um MIM) to VSS
+  2.6 kohm lead resistor (res_high_po 5.73 x 44 um), then C2 (66 x 66 um MIM) to VSS
 
   hold_sw: X and Y to VMH while HOLD     vm_replica: VM, VMH for hold_sw alone, VMR for vddi_reg alone
   out_hold: out_sf's input parted from X and held at VM (through a 0.9 MHz low-pass) while HOLD
