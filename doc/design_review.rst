@@ -15,8 +15,10 @@ cases V1 to V6. Each case is entered below with its severity, the fix and
 the run that covers it. Figures marked (run) come from the whole
 ``signoff run signoff/hpf.toml`` whose table is in the README, and figures
 marked (grid) from the ``make crossings`` run recorded in
-doc/crossings.rst. Both are on the schematic netlists unless a row names
-the extracted view.
+doc/crossings.rst. The grid is on the schematic netlists. The whole run
+simulates the extracted gm_lin, and in it the wakeup and im3_plain benches
+timed out, so the HOLD, wake-up and improvement rows marked (run) rest
+on the grid's schematic figures until they run again (signoff/pending).
 
 2. First review
 ---------------

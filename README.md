@@ -2,7 +2,7 @@
 
 duffel-hpf is a hard macro for the baseband of a 1.8 V SKY130 radio or FMCW radar receiver. It is a tunable second-order, 1 dB-ripple Chebyshev gm-C high-pass filter whose cutoff is set to 1 or 4 MHz by a reference current. Each of its three transconductors cancels the third-order distortion of its differential pairs by feedforward: two unit transconductors driven through a gain -1 inverter amplifier, less one driven through a gain -18/14 inverter amplifier, leave 0.36 of one unit's gm. The pair gates take the amplifiers' outputs from a tap at half of each feedback string. Every unit takes VM, the switching point of a replica inverter, as its reference, and a regulator holds the inverters' supply VDDI so that VM sits near 1.0 V at every corner. A power-down input and a wake-up sequencer hold the filter at signal ground until its bias has settled.
 
-This is the second revision on transistors, simulated from its schematics. It holds IM3 over the specification's whole range of process, supply and temperature, and the open parts are listed in `signoff/pending`. Nothing here is signed off until `signoff` ends with SIGNOFF PASS.
+This is the second revision on transistors. Its transconductors gm_lin_n and gm_lin_p are drawn in Magic and simulated from their extracted netlists in every filter bench, and the other blocks from their schematics. On the schematic it held IM3 over the specification's whole range (doc/crossings.rst). The open parts are listed in `signoff/pending`, and nothing here is signed off until `signoff` ends with SIGNOFF PASS.
 
 ## 1. Block diagram
 
@@ -39,7 +39,7 @@ The macro `hpf` (spice/hpf.spice) has the ports below.
 |------|-----------|----------|
 | in   | input  | signal input, AC coupled through C1 |
 | out  | output | filtered output, drives the next section's input |
-| iref | input  | reference current sourced into the macro, 13.5 uA (1 MHz) to 85.9 uA (4 MHz) at tt |
+| iref | input  | reference current sourced into the macro, about 20 uA (1 MHz) and 103 uA (4 MHz) at tt, 14 to 28 uA and 69 to 149 uA over the range |
 | pd   | input  | power-down, active high |
 | hold | input  | X and Y tied to signal ground and OUT held at signal ground, active high |
 | vdd  | supply | 1.62 to 1.98 V |
@@ -58,69 +58,55 @@ The sequencer `hpf_seq` (rtl/hpf_seq.sv) has the ports below.
 
 ## 3. Results
 
-The table gives every row of the specification with its limit, its figure at tt and at the worst corner, and its state. Every figure comes from signoff on the schematic netlists (the extracted layout and the model do not exist yet). The rows marked * were rerun bench by bench with `signoff sim` after the hold path and the out_sf change went in, and the others come from the whole run `signoff run signoff/hpf.toml` of the sources before them, on 2026-12-23. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low).
+The table gives the rows of the specification with their limits, their figures at tt and at the worst corner, and their state. The figures come from the CI run of commit dd53cb8 in a fresh clone on 2026-12-24 (`signoff run signoff/hpf.toml`), with gm_lin extracted and every other block from its schematic. signoff labels every figure of this configuration "on the schematic", because its kind judges no layout, but the gm_lin cells in its benches are the extracted ones. That run ended SIGNOFF FAIL, because three benches timed out and one planted fault was not caught (section 3.1). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low).
 
-| row | limit | tt | worst corner | view | state |
-|-----|-------|----|--------------|------|-------|
-| im3 * | <= -44 dBc | -54.7 | -49.3 (fast_hot) | schematic | met on the schematic |
-| im3_mismatch (16 samples, tt) | <= -44 dBc | -59.6 to -48.4 | -48.4 (sample 7) | schematic | met on the schematic |
-| im3_improvement (tt) * | >= 15 dB | 20.2 | 20.2 | schematic | met on the schematic |
-| im3_stretch * | <= -55 dBc | -54.7 | -49.3 (fast_hot) | schematic | stretch, unmet |
-| amp_ratio | -2 to 2 % | -0.80 | +1.60 (slow_cold) | schematic | met |
-| fc_1mhz * | 0.99 to 1.01 MHz | 1.000 | 1.000 (tt) | schematic | met |
-| fc_4mhz * | 3.96 to 4.04 MHz | 4.003 | 4.003 (tt) | schematic | met |
-| gain_1mhz * | -0.5 to 0.5 dB | -0.049 | -0.065 (fast_hot) | schematic | met |
-| peak_1mhz * | -0.5 to 0.5 dB | -0.35 | -0.46 (slow_cold) | schematic | met |
-| gain_4mhz * | -0.5 to 0.5 dB | +0.12 | +0.35 (slow_cold) | schematic | met |
-| peak_4mhz * | -0.5 to 0.5 dB | +0.05 | +0.38 (slow_cold) | schematic | met |
-| noise_stretch (1 MHz setting) | <= 100 uVrms | 253 | 278 (slow_cold) | schematic, .noise | stretch, unmet |
-| power (tt) * | <= 6 mW | 2.99 | 2.99 | schematic | met |
-| pd_current (fast_hot) * | <= 2 uA | | 0.73 | schematic | met |
-| wakeup * | <= 5 us | 2.60 | 3.00 (fast_hot) | schematic | met |
-| hold_feedthrough (project row) * | <= -30 dB | -41.7 | -41.7 (tt) | schematic | met |
-| function_typical (tt) * | >= 35 dB | 37.0 | 37.0 | schematic | met |
-| function * | >= 35 dB | 37.0 | 36.4 (fast_hot) | schematic | met |
-| stability * | >= 45 deg | 74.2 | 69.9 (fast_hot) | schematic | met |
-| startup * | <= 10 us | 1.18 | 1.68 (slow_cold) | schematic | met |
-The table gives every row of the specification with its limit, its figure at tt and at the worst corner, and its state. Every figure comes from `signoff run signoff/hpf.toml` on the schematic netlists (the extracted layout and the model do not exist yet), in a run of these sources on 2026-12-24. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low).
+| row | limit | tt | worst corner | state |
+|-----|-------|----|--------------|-------|
+| im3 | <= -44 dBc | -64.6 | -52.3 (slow_cold) | met |
+| im3_mismatch (16 samples, tt) | <= -44 dBc | -61.5 to -52.4 | -52.4 (sample 5) | met |
+| im3_improvement (tt) | >= 15 dB | | | not measured, timed out |
+| im3_stretch | <= -55 dBc | -64.6 | -52.3 (slow_cold) | stretch, unmet |
+| im3_ff_lv_hot (ff, 1.62 V, 85 C) | <= -44 dBc | | -55.1 | met |
+| im3_ff_hv_cold (ff, 1.98 V, -40 C) | <= -44 dBc | | -48.8 | met |
+| im3_ss_lv_hot (ss, 1.62 V, 85 C) | <= -44 dBc | | -55.2 | met |
+| amp_ratio | -2 to 2 % | | -0.42 (fast_hot), -0.15 least | met |
+| fc_1mhz | 0.99 to 1.01 MHz | 0.9997 | 0.9997 (tt) | met |
+| fc_4mhz | 3.96 to 4.04 MHz | 4.003 | 4.003 (tt) | met |
+| gain_1mhz | -0.5 to 0.5 dB | | -0.34 (fast_hot) | met |
+| peak_1mhz | -0.5 to 0.5 dB | | -0.34 (slow_cold) | met |
+| gain_4mhz | -0.5 to 0.5 dB | | +0.57 to +0.66 (slow_cold) | missed, pending |
+| peak_4mhz | -0.5 to 0.5 dB | | +0.38 (fast_hot) | met |
+| peak_4mhz_ss_hv_cold (ss, 1.98 V, -40 C) | -0.5 to 0.5 dB | | -0.01 | met |
+| noise_stretch (1 MHz setting) | <= 100 uVrms | | 342 to 508 (fast_hot) | stretch, unmet |
+| power (tt) | <= 6 mW | 3.46 | 3.46 | met |
+| pd_current (fast_hot) | <= 2 uA | | 1.55 | met |
+| wakeup, hold_feedthrough | <= 5 us, <= -30 dB | | | not measured, timed out |
+| function_typical (tt) | >= 35 dB | 36.9 | 36.9 | met |
+| function | >= 35 dB | | 35.4 (slow_cold) | met |
+| stability | >= 45 deg | | 55.2 (fast_hot) | met |
+| startup | <= 10 us | | 1.55 (slow_cold) | met |
+| model_im3 | -3 to 3 dB | | | pending, model not built |
+| seq_bench, seq_reset (Icarus) | 0 failures, 0 unknowns | 0, 0 | | met |
+| seq_setup_slack, seq_hold_slack (routed, 5% derate) | >= 0 ns | 67.4, 0.155 | | met |
+| seq_violations (routed) | 0 | 0 | | met |
 
-| row | limit | tt | worst corner | view | state |
-|-----|-------|----|--------------|------|-------|
-| im3 | <= -44 dBc | -51.4 | -46.8 (fast_hot) | schematic | met on the schematic |
-| im3_mismatch (16 samples, tt) | <= -44 dBc | -57.0 to -47.4 | -47.4 (sample 5) | schematic | met on the schematic |
-| im3_improvement (tt) | >= 15 dB | 15.4 | 15.4 | schematic | met on the schematic |
-| im3_stretch | <= -55 dBc | -51.4 | -46.8 (fast_hot) | schematic | stretch, unmet |
-| amp_ratio | -2 to 2 % | +0.80 | +1.52 (slow_cold) | schematic | met |
-| fc_1mhz | 0.99 to 1.01 MHz | 1.000 | 1.000 (tt) | schematic | met |
-| fc_4mhz | 3.96 to 4.04 MHz | 4.002 | 4.002 (fast_hot) | schematic | met |
-| gain_1mhz | -0.5 to 0.5 dB | +0.025 | +0.028 (fast_hot) | schematic | met |
-| peak_1mhz | -0.5 to 0.5 dB | -0.14 | -0.41 (slow_cold) | schematic | met |
-| gain_4mhz | -0.5 to 0.5 dB | +0.30 | +0.32 (fast_hot) | schematic | met |
-| peak_4mhz | -0.5 to 0.5 dB | +0.36 | +0.40 (fast_hot) | schematic | met |
-| noise_stretch (1 MHz setting) | <= 100 uVrms | 297 | 308 (fast_hot) | schematic, .noise | stretch, unmet |
-| power (tt) | <= 6 mW | 2.84 | 2.84 | schematic | met |
-| pd_current (fast_hot) | <= 2 uA | | 0.70 | schematic | met |
-| wakeup | <= 5 us | 3.00 | 3.10 (fast_hot) | schematic | met |
-| function_typical (tt) | >= 35 dB | 37.4 | 37.4 | schematic | met |
-| function | >= 35 dB | 37.4 | 36.5 (slow_cold) | schematic | met |
-| stability | >= 45 deg | 76.0 | 71.9 (fast_hot) | schematic | met |
-| startup | <= 10 us | 1.42 | 1.99 (slow_cold) | schematic | met |
-| model_im3 | -3 to 3 dB | | | | pending, model not built |
-| seq_bench, seq_reset (Icarus) | 0 failures, 0 unknowns | 0, 0 | | RTL | met |
-| seq_setup_slack, seq_hold_slack (routed, 5% derate) | >= 0 ns | 67.4, 0.155 | | routed sequencer | met |
-| seq_violations (routed) | 0 | 0 | | routed sequencer | met |
+The drawn cells' own configuration, signoff/gm_lin.toml, ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match for both cells, the planted layout fault caught, and the gm_lin bench at -64.8 dBc (tt), -57.5 dBc (slow_cold) and -59.8 dBc (fast_hot) against its -47 dBc row (doc/layout.rst). On the schematic, before the layout, wakeup read 2.4 to 2.9 us and hold_feedthrough -45.0 to -58.0 dB over the ten grid points, and the improvement was 20.3 to 31.3 dB (doc/crossings.rst). The noise figure is an estimate from .noise and includes the load section's noise. The stability bench opens the amplifier loops on schematic views of gm_lin, because the drawn cell has no port at the SUM and GATE joint.
 
-The IM3 rows ask for the extracted transconductor, which is not drawn yet, so every IM3 figure above is from the schematic, and the rows marked met on the schematic are not signed off until the layout exists. Setup slack is timed at the kit's ss 100 C 1.60 V Liberty and hold slack at ff -40 C 1.95 V, both from the routed sequencer with its own extraction. The sequencer runs through d_cosim, which draws no supply current, so the power-down figure counts its kit drivers but not its flops. The noise figure is an estimate from .noise, and it includes the load section's noise. The plots below are from the earlier whole run.
+### 3.1 Open items of the run
 
-The response at tt, from the same run, is shown below against the ideal response. Below about 1 MHz the 4 MHz setting falls at 20 dB a decade, because the output conductance of Ga puts a zero at gY / (2 pi C2).
+The im3_plain and wakeup benches did not finish within signoff's 30 minutes with the extracted cells, so im3_improvement, wakeup and hold_feedthrough gave no value. Both benches now allow 60 minutes, which has not been run again. The planted fault aux_gain_1 patches the schematic of inv_amp_c, which the drawn gm_lin replaced in every bench, so amp_ratio no longer sees it. Both, and the 92-minute CI time, stand in `signoff/pending`.
+
+The plots below are from an earlier run on the schematic.
 
 ![response at tt](doc/plots/response_tt.png)
 
-The whole filter woken by the sequencer at tt is shown below. WAKE rises at 0.5 us, PD falls at 0.6 us and HOLD at 2.1 us.
-
 ![wake-up at tt](doc/plots/function_tt.png)
 
-Both plots are made by `python3 doc/plots/plot_results.py build/signoff/hpf/spec` from the run's records.
+The drawn gm_lin_n is shown below.
+
+![gm_lin_n layout](doc/plots/gm_lin_layout.png)
+
+Both result plots are made by `python3 doc/plots/plot_results.py build/signoff/hpf/spec` from a run's records, and the layout plot by `make layout-plot`.
 
 ## 4. Use
 
