@@ -37,6 +37,7 @@ every row are those of the sign-off run in the README.
    amp_ratio_strings
    wakeup_regulator_slew
    out_sf_loop_margin
+   peak_ss_hv_cold
    layout_tap_coupling
    layout_channel_short
    layout_string_load

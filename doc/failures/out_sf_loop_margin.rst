@@ -22,7 +22,7 @@ The sense sink now carries 60 uA, which moves that pole to about
 lag near 200 MHz that cancels the rise of OUT against X, and 2.1 pF from
 PB to VDD holds the drain source's gate. At ss, 1.62 V, -40 C with the
 passives low the loop now has 62.5 degrees and at ff, 1.62 V, 85 C
-58.4 degrees (stability bench, schematic, signoff sim on this revision),
+58.4 degrees (stability bench, schematic, signoff sim of commit 12304ed),
 and the 1 MHz setting at ss, 1.62 V, 85 C reads a peak error of -0.36 dB
 (tune bench). The out_hold gates were widened with it (shunt nfet 4 um,
 series pfet 12 um) to keep the series resistance low at slow_cold.

@@ -18,5 +18,7 @@ which slews the Miller capacitor at about 5 V/us, so VDDI is up about
 0.3 us after PD falls. The sequencer's count was raised from 15 to 20
 cycles (2.0 us at the 10 MHz bench clock), which leaves the hold levels
 settled before the measured window. The regulator's loop margin is
-unchanged within a degree (stability bench). The figures after the fix
-are in the README and doc/crossings.rst.
+unchanged within a degree (stability bench). After the fix the grid run
+of commit 6291055 reads wake-up times of 2.4 to 2.9 us and feedthroughs
+of -45.0 to -58.0 dB at all ten points (wakeup bench, schematic,
+doc/crossings.rst).
