@@ -79,8 +79,9 @@ The cases of the first review are listed below.
      - The response budget was overspent at typical.
      - high
      - Flat loss removed by the bootstrapped follower in out_sf; a lead
-       resistor of about 2.6 kohm in series with C2 for the excess
-       phase, and C2/C1 pre-compensated for the rest.
+       resistor of about 2.4 kohm in series with C2 for the excess
+       phase, 150 ohm in series with C1 for the damping transconductor's
+       delay, and C2/C1 pre-compensated for the rest.
      - tune gain and peak rows at the three corners (run) and at every
        grid point (grid). Met.
    * - R7
@@ -204,7 +205,7 @@ below were raised, and each was run.
        moves the gain, and extraction will add more.
      - medium
      - C2 trimmed against the measured load, 66 um after out_sf's input
-       lag raised it.
+       lag raised it and 65 um with R1 in series with C1.
      - tune prints the X estimate and the gain errors at every grid
        point (grid); the extracted gm_lin is simulated in every bench.
    * - V2
@@ -225,7 +226,7 @@ below were raised, and each was run.
    * - V4
      - The lead resistor's value was not stated against C2.
      - low
-     - About 2.6 kohm (res_high_po 5.73 x 44 um, lengthened from 24 um for the drawn gm_lin), stated in hpf.spice.
+     - About 2.4 kohm (res_high_po 5.73 x 40 um, lengthened from 24 to 44 um for the drawn gm_lin and shortened to 40 um with R1), stated in hpf.spice.
      - tune peak rows at both settings (run, grid).
    * - V5
      - out_sf's share of the IM3 was not printed.

@@ -68,6 +68,25 @@ gm_lin IM3, limit -47 dBc   -64.8 (tt), -57.5 (slow_cold), -59.8 (fast_hot) dBc
 planted fault layout_cross  caught by lvs
 ==========================  ===========================
 
+3. Extraction
+-------------
+
+The benches simulate the project's own extraction of each cell
+(``extracted`` in both configurations), which ``make layout`` writes with
+layout/pex.tcl. Magic extracts every wiring capacitance, with no
+threshold, and ext2spice merges the fingers of each transistor that share
+all four nets and their sizes into one instance with M, and with the
+kit's mult set to the same count so that its mismatch is that of the
+whole area (doc/failures/pex_merge_mismatch.rst). Each cell keeps 118
+instances of the 362 that signoff's own extraction gives, of which 76
+are resistor units, and the filter runs about four times faster: a
+0.4 us im3 transient at tt took 23 s against 68 s, with OUT, X and the
+taps equal to 1e-10 V. The layout script draws text labels (no ports) on
+the inner nets that benches read by name: tap1, tapc, amp1 and ampc.
+signoff checks that the netlist matches the schematic and holds at least
+half of Magic's capacitance; both cells carry the same 2,025 fF of
+wiring as signoff's extraction.
+
 The extracted cells replace the schematic of gm_lin in every bench of
 signoff/hpf.toml. The stability bench alone keeps schematic views of gm_lin
 for its open amplifier loops, because the drawn cell has no port at the

@@ -761,6 +761,15 @@ pin pcas m3 $pcas_x [on_riser $pcas_x]
 pin nb   m2 [on_bus nt,g,nb] [busy nt,g,nb]
 pin ncas m2 [on_bus nc,g,ncas] [busy nc,g,ncas]
 
+# Probe labels, text only and no ports: the inner nets that benches read
+# by their schematic names (im3 the taps, startup the amplifier outputs),
+# so that the project's own extraction names them.
+foreach {net name} {tap1 tap1 tapc tapc o1 amp1 oc ampc} {
+    set x [track $rchannel $rnodes $net]
+    box values [u $x] [u [on_riser $x]] [u $x] [u [on_riser $x]]
+    label $name c m3
+}
+
 buses
 shorts
 

@@ -7,14 +7,16 @@ PYTHON_EXE    ?= python3
 MAGIC_RC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_OUT    := build/layout
 LVS_OUT       := build/lvs
+PEX_OUT       := build/pex
 LAYOUT_CELLS  := gm_lin_n gm_lin_p
 LAYOUT_GDS    := $(addprefix $(LAYOUT_OUT)/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 LVS_NETS      := $(addprefix $(LVS_OUT)/,$(addsuffix .spice,$(LAYOUT_CELLS)))
+PEX_NETS      := $(addprefix $(PEX_OUT)/,$(addsuffix .spice,$(LAYOUT_CELLS)))
 LVS_CHILDREN  := $(addprefix $(XSCHEM_OUT)/,inv_amp_1.spice inv_amp_c.spice unit_gm.spice)
 LAYOUT_PLOT   := doc/plots/gm_lin_layout.png
 
 .PHONY: layout layout-plot
-layout: $(LAYOUT_GDS) $(LVS_NETS)
+layout: $(LAYOUT_GDS) $(LVS_NETS) $(PEX_NETS)
 layout-plot: $(LAYOUT_PLOT)
 
 # One script draws both polarities; the log keeps Magic's own messages.
@@ -27,6 +29,16 @@ $(LAYOUT_OUT)/gm_lin_%.gds: layout/gm_lin.tcl
 
 $(LVS_OUT)/%.spice: mk/lvs.py spice/%.spice $(LVS_CHILDREN)
 	python3 mk/lvs.py $* spice $(XSCHEM_OUT) $@
+
+# The project's own extraction, which every bench simulates (the cells'
+# extracted key); its .subckt line must carry the schematic's ports in order.
+$(PEX_OUT)/%.spice: layout/pex.tcl $(LAYOUT_OUT)/%.gds $(LVS_OUT)/%.spice
+	@mkdir -p $(@D)
+	printf 'quit -noprompt\n' | CELL=$* GDS=$(LAYOUT_OUT)/$*.gds SCHEMATIC=$(LVS_OUT)/$*.spice PEX_OUT=$@ \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/pex.tcl > $(@D)/$*.log 2>&1
+	@! grep -Eq '^Error|Error parsing|^Couldn.t find' $(@D)/$*.log || { grep -E '^Error|Error parsing|^Couldn.t find' $(@D)/$*.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "$@: not written"; exit 1; }
+	@grep -qx ".subckt $* $$(sed -n 's/^\.subckt $* //Ip' $(LVS_OUT)/$*.spice)" $@ || { echo "$@: ports differ from $(LVS_OUT)/$*.spice"; rm -f $@; exit 1; }
 
 $(LAYOUT_PLOT): mk/plot_layout.py $(LAYOUT_OUT)/gm_lin_n.gds
 	$(PYTHON_EXE) mk/plot_layout.py $(LAYOUT_OUT)/gm_lin_n.gds gm_lin_n $@ 1000

@@ -41,3 +41,5 @@ every row are those of the sign-off run in the README.
    layout_tap_coupling
    layout_channel_short
    layout_string_load
+   pex_merge_mismatch
+   gain_4mhz_damping_delay

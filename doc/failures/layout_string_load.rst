@@ -35,3 +35,7 @@ layout of this array holds the 4 MHz rows with the circuit as it stands.
 The strings' own capacitance has to go into the schematic and the
 compensation or the section's damping be set again with it; the circuit
 is frozen for this layout, so both rows stand open.
+
+Later. The 4 MHz peak came back within its limit with the 44 um lead
+resistor, and the passband gain with a resistor in series with C1 that
+cancels the damping transconductor's delay (gain_4mhz_damping_delay).

@@ -9,8 +9,8 @@ This is the second revision on transistors. Its transconductors gm_lin_n and gm_
 X and Y are separate nets. Gb and Gc deliver their current into X, Ga into Y, and out_sf reads X through the series gate of out_hold.
 
 ```
-         C1 (70 x 70 um MIM)
-  IN ---||--- X ----+------------+-------------+--> [out_hold] --> [out_sf] --> OUT
+      R1 150 ohm   C1 (70 x 70 um MIM)
+  IN --/\/\/---||--- X ----+------------+-------------+--> [out_hold] --> [out_sf] --> OUT
                     |            |             ^
                  [buf_a]      [buf_c]          |  Gb and Gc outputs
                     |            |             |
@@ -19,7 +19,7 @@ X and Y are separate nets. Gb and Gc deliver their current into X, Ga into Y, an
                     v                          |
   Y ----------------+--------[buf_b]--[Gb gm_lin_p]
   |
-  2.6 kohm lead resistor (res_high_po 5.73 x 44 um), then C2 (66 x 66 um MIM) to VSS
+  2.4 kohm lead resistor (res_high_po 5.73 x 40 um), then C2 (65 x 65 um MIM) to VSS
 
   hold_sw: X and Y to VMH while HOLD     vm_replica: VM, VMH for hold_sw alone, VMR for vddi_reg alone
   out_hold: out_sf's input parted from X and held at VM (through a 0.9 MHz low-pass) while HOLD
@@ -29,7 +29,7 @@ X and Y are separate nets. Gb and Gc deliver their current into X, Ga into Y, an
   hpf_seq (SystemVerilog, gated clock, routed in sky130hd): CLK, RST_N, WAKE -> PD, HOLD, READY
 ```
 
-The transfer is H(s) = s^2 C1 C2 / (s^2 C1 C2 + s C2 Gc + Ga Gb), and IN to Y is band-pass.
+The transfer is H(s) = s^2 C1 C2 / (s^2 C1 C2 + s C2 Gc + Ga Gb), and IN to Y is band-pass. R1 (res_generic_po 5 x 15.6 um) in series with C1 turns Gc's delay, a negative capacitance on X, back into a positive one of R1 C1 Gc, and the lead resistor does the same for the Ga-Gb loop (doc/failures/gain_4mhz_damping_delay.rst).
 
 ## 2. Ports
 
@@ -37,7 +37,7 @@ The macro `hpf` (spice/hpf.spice) has the ports below.
 
 | port | direction | function |
 |------|-----------|----------|
-| in   | input  | signal input, AC coupled through C1 |
+| in   | input  | signal input, AC coupled through R1 and C1; the benches drive it from 50 ohm |
 | out  | output | filtered output, drives the next section's input |
 | iref | input  | reference current sourced into the macro, about 20 uA (1 MHz) and 103 uA (4 MHz) at tt, 14 to 28 uA and 69 to 149 uA over the range |
 | pd   | input  | power-down, active high |
@@ -129,7 +129,7 @@ The sources are laid out as listed below.
 |------|----------|
 | xschem/ | leaf cells as xschem schematics and symbols (inv_amp_1, inv_amp_c, vm_replica, unit_gm, cas_bias, buf, bias, vddi_reg, out_sf, hold_sw, out_hold) |
 | spice/ | the levels above: gm_lin_n, gm_lin_p, hpf |
-| layout/ | the Magic Tcl script that draws gm_lin_n and gm_lin_p |
+| layout/ | the Magic Tcl script that draws gm_lin_n and gm_lin_p, and the one that extracts them for the benches |
 | rtl/ | the sequencer |
 | benches/ | one ngspice deck per bench, the sequencer driver and the block benches |
 | measure/ | IM3 and IM2 by FFT, tone amplitude and tap ratio, the ideal response, wake-up envelope and rejection |
@@ -138,6 +138,6 @@ The sources are laid out as listed below.
 | signoff/ | the configurations, the copy of the locked limits and the pending list |
 | doc/ | the design review table, the crossing record, the layout, failure notes and plots |
 
-The planted faults are `tests/faults/aux_gain_1.patch`, which builds the -18/14 amplifier with the -1 amplifier's resistor count and must fail amp_ratio, `tests/faults/seq_hold_with_pd.patch`, a sequencer that releases HOLD with PD, which must fail seq_bench, and `tests/faults/layout_cross.patch`, a common-centroid pair wired across in the layout, which must fail LVS.
+The planted faults are `tests/faults/aux_gain_1.patch`, which gives the -18/14 amplifier 16 input and 8 + 8 feedback units in its schematic and in the drawn resistor map alike, so LVS still matches and its gain is -1, and must fail amp_ratio, `tests/faults/seq_hold_with_pd.patch`, a sequencer that releases HOLD with PD, which must fail seq_bench, and `tests/faults/layout_cross.patch`, a common-centroid pair wired across in the layout, which must fail LVS.
 
 The design is described in doc/design_review.rst, doc/crossings.rst, doc/vddi_reg.rst, doc/layout.rst and the failure notes in doc/failures/.
