@@ -102,8 +102,10 @@ let vddi_v = v(xdut.vddi)
 print x_offset_mv vddi_v
 
 * X capacitance and IN to Y shape, 4 MHz setting
+* The ratio is taken from C1's own input, past R1, so that R1 Gc does not
+* add to it.
 ac dec 40 1e5 2e8
-let ratio = real(v(in) / v(xdut.x))
+let ratio = real(v(xdut.in1) / v(xdut.x))
 let cref = imag(i(vcref)) / (-2 * pi * frequency)
 * Re(v(in)/v(x)) = 1 + Cx/C1 - (f0/f)^2, so two frequencies remove the gyrator.
 meas ac r50 find ratio at=50e6

@@ -12,13 +12,14 @@ The plan was reviewed before design work by reading and hand calculation,
 and reviewed again after the first filter missed IM3 inside the
 specification's range. A third reading, of the revised circuit, added the
 cases V1 to V6. Each case is entered below with its severity, the fix and
-the run that covers it. Figures marked (run) come from the whole
-``signoff run signoff/hpf.toml`` whose table is in the README, and figures
-marked (grid) from the ``make crossings`` run recorded in
-doc/crossings.rst. The grid is on the schematic netlists. The whole run
-simulates the extracted gm_lin, and in it the wakeup and im3_plain benches
-timed out, so the HOLD, wake-up and improvement rows marked (run) rest
-on the grid's schematic figures until they run again (signoff/pending).
+the run that covers it. Figures marked (run) come from the CI run of
+commit e4fc3c4 (``signoff run signoff/hpf.toml``), whose table is in the
+README, and figures marked (grid) from the ``make crossings`` run on the
+same commit recorded in doc/crossings.rst. Both simulate gm_lin_n and
+gm_lin_p from the project's extraction of the drawn cells and every other
+block from its schematic, and every bench finished in both. The tail
+margin of R11 is from the earlier grid on the schematic (commit 6291055),
+because the extracted cells keep no device names to read it by.
 
 2. First review
 ---------------
@@ -150,8 +151,8 @@ at three points of the range, are listed below.
      - high
      - hold_sw returns X and Y to VMH, and out_hold takes out_sf's input
        from VM and parts it from X.
-     - hold_feedthrough on the wakeup bench at every corner (run) and
-       every grid point (grid). Met.
+     - hold_feedthrough on the wakeup bench at every corner, -47.2 dB at
+       worst (run), and every grid point, -44.8 dB at worst (grid). Met.
    * - R11
      - A narrower pair at the same tap closes VM's window at slow_cold.
      - high
@@ -159,16 +160,18 @@ at three points of the range, are listed below.
        units were cascoded on both sides with a wide-swing mirror, which
        bought the linearity without a lower tap (doc/failures,
        quarter_tap and mirror_headroom).
-     - tune prints the tail margin at every grid point, at least
-       0.16 V (grid), and im3 holds at every grid point. Met.
+     - tune printed the tail margin at every grid point, at least
+       0.16 V (schematic grid of 6291055), and im3 holds at every grid
+       point, -50.0 dBc at worst (grid). Met.
    * - R12
      - A gm_lin bench with its output held at VM cannot see the mirror
        failure at 1.62 V.
      - high
      - The gm_lin bench drives the output with a source that carries
        the two tones on X's DC level, and reads the current in it.
-     - gm_lin at every grid point (grid), and its row in
-       signoff/gm_lin.toml on the drawn cell.
+     - gm_lin at every grid point, -48.5 dBc at worst (grid), and its
+       row in signoff/gm_lin.toml on the drawn cell (run, SIGNOFF PASS).
+       Met.
    * - R13
      - The model's unit polynomial cannot be fitted from a gm_lin sweep.
      - medium
@@ -180,10 +183,10 @@ at three points of the range, are listed below.
      - Four replica inverters in parallel, the regulator and the hold
        switches on replicas of their own, and the tap ratio measured
        against VM in the running filter.
-     - im3 prints VM's tone, 0.21 to 0.70 mV of each 100 mV tone over
-       the grid, over the 0.5 mV budget at four points (pending,
-       vm_tone). The tap ratio against VM stays within -2.5% and 0.54
-       degrees (grid).
+     - im3 prints VM's tone, 0.20 to 0.67 mV of each 100 mV tone over
+       the grid and 0.52 mV at tt (run), over the 0.5 mV budget at four
+       grid points and at tt (pending, vm_tone). The tap ratio against
+       VM stays within -2.5% and 1.1 degrees (grid).
 
 4. Review of the revision
 -------------------------

@@ -55,7 +55,7 @@ KLayout deck and Magic's full rules), LVS with Magic and Netgen against
 the schematic that mk/lvs.py writes from spice/gm_lin_*.spice and the leaf
 netlists without their estimated wire loads, and the gm_lin bench on the
 extracted netlist at tt, slow_cold and fast_hot. The run of commit
-dd53cb8 in a fresh clone (the CI run in the README) ended SIGNOFF PASS,
+e4fc3c4 in a fresh clone (the CI run in the README) ended SIGNOFF PASS,
 with the figures below.
 
 ==========================  ===========================
@@ -64,7 +64,7 @@ figure                      value
 DRC errors                  0 (both cells)
 LVS                         match (both cells)
 wiring capacitance          2,025 fF (each cell)
-gm_lin IM3, limit -47 dBc   -64.8 (tt), -57.5 (slow_cold), -59.8 (fast_hot) dBc
+gm_lin IM3, limit -47 dBc   -64.0 (tt), -59.2 (slow_cold), -59.8 (fast_hot) dBc
 planted fault layout_cross  caught by lvs
 ==========================  ===========================
 

@@ -32,8 +32,6 @@ TABLES = [
     ("Operating point", [
         ("tune", "vm_v", "VM (V)"),
         ("tune", "vddi_v", "VDDI (V)"),
-        ("tune", "tail_margin_v", "tail margin (V)"),
-        ("tune", "mirror_margin_v", "mirror margin (V)"),
         ("tune", "x_offset_mv", "X - VM (mV)"),
         ("tune", "iref_low_ua", "IREF 1 MHz (uA)"),
         ("tune", "iref_high_ua", "IREF 4 MHz (uA)"),

@@ -2,7 +2,7 @@
 
 duffel-hpf is a hard macro for the baseband of a 1.8 V SKY130 radio or FMCW radar receiver. It is a tunable second-order, 1 dB-ripple Chebyshev gm-C high-pass filter whose cutoff is set to 1 or 4 MHz by a reference current. Each of its three transconductors cancels the third-order distortion of its differential pairs by feedforward: two unit transconductors driven through a gain -1 inverter amplifier, less one driven through a gain -18/14 inverter amplifier, leave 0.36 of one unit's gm. The pair gates take the amplifiers' outputs from a tap at half of each feedback string. Every unit takes VM, the switching point of a replica inverter, as its reference, and a regulator holds the inverters' supply VDDI so that VM sits near 1.0 V at every corner. A power-down input and a wake-up sequencer hold the filter at signal ground until its bias has settled.
 
-This is the second revision on transistors. Its transconductors gm_lin_n and gm_lin_p are drawn in Magic and simulated from their extracted netlists in every filter bench, and the other blocks from their schematics. On the schematic it held IM3 over the specification's whole range (doc/crossings.rst). The open parts are listed in `signoff/pending`, and nothing here is signed off until `signoff` ends with SIGNOFF PASS.
+This is the second revision on transistors. Its transconductors gm_lin_n and gm_lin_p are drawn in Magic and simulated from their extracted netlists in every filter bench, and the other blocks from their schematics. With the extracted transconductors it holds every row of the specification over the whole range of the ten-point grid (doc/crossings.rst); the Verilog-A model is not built yet. The open parts are listed in `signoff/pending`, and nothing here is signed off until `signoff` ends with SIGNOFF PASS.
 
 ## 1. Block diagram
 
@@ -39,7 +39,7 @@ The macro `hpf` (spice/hpf.spice) has the ports below.
 |------|-----------|----------|
 | in   | input  | signal input, AC coupled through R1 and C1; the benches drive it from 50 ohm |
 | out  | output | filtered output, drives the next section's input |
-| iref | input  | reference current sourced into the macro, about 20 uA (1 MHz) and 103 uA (4 MHz) at tt, 14 to 28 uA and 69 to 149 uA over the range |
+| iref | input  | reference current sourced into the macro, about 20 uA (1 MHz) and 92 uA (4 MHz) at tt, 14 to 27 uA and 64 to 127 uA over the ten grid points (make crossings on commit e4fc3c4) |
 | pd   | input  | power-down, active high |
 | hold | input  | X and Y tied to signal ground and OUT held at signal ground, active high |
 | vdd  | supply | 1.62 to 1.98 V |
@@ -58,43 +58,40 @@ The sequencer `hpf_seq` (rtl/hpf_seq.sv) has the ports below.
 
 ## 3. Results
 
-The table gives the rows of the specification with their limits, their figures at tt and at the worst corner, and their state. The figures come from the CI run of commit dd53cb8 in a fresh clone on 2026-12-24 (`signoff run signoff/hpf.toml`), with gm_lin extracted and every other block from its schematic. signoff labels every figure of this configuration "on the schematic", because its kind judges no layout, but the gm_lin cells in its benches are the extracted ones. That run ended SIGNOFF FAIL, because three benches timed out and one planted fault was not caught (section 3.1). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low).
+The table gives the rows of the specification with their limits, their figures at tt and at the worst corner or grid point, and their state. The corner figures come from the CI run of commit e4fc3c4 in a fresh clone with an empty HOME on 2026-12-24 (`.ci/run`, 23.5 minutes on 8 cores, 18:25 to 18:48 UTC), with gm_lin_n and gm_lin_p from the project's extraction of the drawn cells and every other block from its schematic. signoff labels every figure of this configuration "on the schematic", because its kind judges no layout, but the gm_lin cells in its benches are the extracted ones. The grid figures come from `make crossings` on the same commit and view (doc/crossings.rst). That run ended SIGNOFF FAIL only because two rows of `signoff/pending` (gain_4mhz and the fault aux_gain_1) no longer failed, so signoff asked for their removal; they are removed. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low).
 
-| row | limit | tt | worst corner | state |
-|-----|-------|----|--------------|-------|
-| im3 | <= -44 dBc | -64.6 | -52.3 (slow_cold) | met |
-| im3_mismatch (16 samples, tt) | <= -44 dBc | -61.5 to -52.4 | -52.4 (sample 5) | met |
-| im3_improvement (tt) | >= 15 dB | | | not measured, timed out |
-| im3_stretch | <= -55 dBc | -64.6 | -52.3 (slow_cold) | stretch, unmet |
-| im3_ff_lv_hot (ff, 1.62 V, 85 C) | <= -44 dBc | | -55.1 | met |
-| im3_ff_hv_cold (ff, 1.98 V, -40 C) | <= -44 dBc | | -48.8 | met |
-| im3_ss_lv_hot (ss, 1.62 V, 85 C) | <= -44 dBc | | -55.2 | met |
-| amp_ratio | -2 to 2 % | | -0.42 (fast_hot), -0.15 least | met |
-| fc_1mhz | 0.99 to 1.01 MHz | 0.9997 | 0.9997 (tt) | met |
-| fc_4mhz | 3.96 to 4.04 MHz | 4.003 | 4.003 (tt) | met |
-| gain_1mhz | -0.5 to 0.5 dB | | -0.34 (fast_hot) | met |
-| peak_1mhz | -0.5 to 0.5 dB | | -0.34 (slow_cold) | met |
-| gain_4mhz | -0.5 to 0.5 dB | | +0.57 to +0.66 (slow_cold) | missed, pending |
-| peak_4mhz | -0.5 to 0.5 dB | | +0.38 (fast_hot) | met |
-| peak_4mhz_ss_hv_cold (ss, 1.98 V, -40 C) | -0.5 to 0.5 dB | | -0.01 | met |
-| noise_stretch (1 MHz setting) | <= 100 uVrms | | 342 to 508 (fast_hot) | stretch, unmet |
-| power (tt) | <= 6 mW | 3.46 | 3.46 | met |
-| pd_current (fast_hot) | <= 2 uA | | 1.55 | met |
-| wakeup, hold_feedthrough | <= 5 us, <= -30 dB | | | not measured, timed out |
-| function_typical (tt) | >= 35 dB | 36.9 | 36.9 | met |
-| function | >= 35 dB | | 35.4 (slow_cold) | met |
-| stability | >= 45 deg | | 55.2 (fast_hot) | met |
-| startup | <= 10 us | | 1.55 (slow_cold) | met |
-| model_im3 | -3 to 3 dB | | | pending, model not built |
-| seq_bench, seq_reset (Icarus) | 0 failures, 0 unknowns | 0, 0 | | met |
-| seq_setup_slack, seq_hold_slack (routed, 5% derate) | >= 0 ns | 67.4, 0.155 | | met |
-| seq_violations (routed) | 0 | 0 | | met |
+| row | limit | tt | worst corner | worst of the ten grid points | state |
+|-----|-------|----|--------------|------------------------------|-------|
+| im3 | <= -44 dBc | -61.8 | -54.1 (slow_cold) | -50.0 (ff, 1.98 V, -40 C) | met |
+| im3_mismatch (16 samples, tt) | <= -44 dBc | -68.1 to -54.1 | -54.1 (sample 7) | | met |
+| im3_improvement (tt) | >= 15 dB | 36.0 | 36.0 | 20.0 (ff, 1.98 V, -40 C) | met |
+| im3_stretch | <= -55 dBc | -61.8 | -54.1 (slow_cold) | -50.0 | stretch, unmet |
+| im3_ff_lv_hot (ff, 1.62 V, 85 C) | <= -44 dBc | | -54.6 | | met |
+| im3_ff_hv_cold (ff, 1.98 V, -40 C) | <= -44 dBc | | -50.0 | | met |
+| im3_ss_lv_hot (ss, 1.62 V, 85 C) | <= -44 dBc | | -55.2 | | met |
+| amp_ratio | -2 to 2 % | -0.15 | -0.42 (fast_hot) | -0.78 (ff, 1.62 V, 85 C) | met |
+| fc_1mhz | 0.99 to 1.01 MHz | 1.0001 | 0.9996 (fast_hot) | | met |
+| fc_4mhz | 3.96 to 4.04 MHz | 4.002 | 4.003 (slow_cold) | | met |
+| gain_1mhz | -0.5 to 0.5 dB | -0.36 | -0.39 (fast_hot) | -0.47 (ff, 1.62 V, -40 C) | met |
+| peak_1mhz | -0.5 to 0.5 dB | -0.10 | -0.31 (slow_cold) | -0.31 (slow_cold) | met |
+| gain_4mhz | -0.5 to 0.5 dB | +0.30 | +0.38 (fast_hot) | +0.497 (ss, 1.62 V, 85 C) | met |
+| peak_4mhz | -0.5 to 0.5 dB | -0.04 | +0.23 (fast_hot) | -0.34 (ss, 1.98 V, -40 C) | met |
+| peak_4mhz_ss_hv_cold (ss, 1.98 V, -40 C) | -0.5 to 0.5 dB | | -0.34 | | met |
+| noise_stretch (1 MHz setting) | <= 100 uVrms | 465 | 513 (fast_hot) | | stretch, unmet |
+| power (tt) | <= 6 mW | 3.55 | 3.55 | | met |
+| pd_current (fast_hot) | <= 2 uA | | 1.55 | | met |
+| wakeup | <= 5 us | 2.60 | 2.90 (slow_cold) | 2.90 | met |
+| hold_feedthrough | <= -30 dB | -49.9 | -47.2 (fast_hot) | -44.8 (ss, 1.62 V, 85 C) | met |
+| function_typical (tt) | >= 35 dB | 37.5 | 37.5 | | met |
+| function | >= 35 dB | 37.5 | 36.1 (slow_cold) | | met |
+| stability | >= 45 deg | 62.8 | 59.5 (fast_hot) | 55.7 (ff, 1.62 V, 85 C) | met |
+| startup | <= 10 us | 1.37 | 1.55 (slow_cold) | | met |
+| model_im3 | -3 to 3 dB | | | | pending, model not built |
+| seq_bench, seq_reset (Icarus) | 0 failures, 0 unknowns | 0, 0 | | | met |
+| seq_setup_slack, seq_hold_slack (routed, 5% derate) | >= 0 ns | 67.4, 0.155 | | | met |
+| seq_violations (routed) | 0 | 0 | | | met |
 
-The drawn cells' own configuration, signoff/gm_lin.toml, ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match for both cells, the planted layout fault caught, and the gm_lin bench at -64.8 dBc (tt), -57.5 dBc (slow_cold) and -59.8 dBc (fast_hot) against its -47 dBc row (doc/layout.rst). On the schematic, before the layout, wakeup read 2.4 to 2.9 us and hold_feedthrough -45.0 to -58.0 dB over the ten grid points, and the improvement was 20.3 to 31.3 dB (doc/crossings.rst). The noise figure is an estimate from .noise and includes the load section's noise. The stability bench opens the amplifier loops on schematic views of gm_lin, because the drawn cell has no port at the SUM and GATE joint.
-
-### 3.1 Open items of the run
-
-The im3_plain and wakeup benches did not finish within signoff's 30 minutes with the extracted cells, so im3_improvement, wakeup and hold_feedthrough gave no value. Both benches now allow 60 minutes, which has not been run again. The planted fault aux_gain_1 patches the schematic of inv_amp_c, which the drawn gm_lin replaced in every bench, so amp_ratio no longer sees it. Both, and the 92-minute CI time, stand in `signoff/pending`.
+The drawn cells' own configuration, signoff/gm_lin.toml, ended SIGNOFF PASS in the same CI run: zero DRC errors, an LVS match for both cells, the planted layout fault caught, and the gm_lin bench within its -47 dBc row at the three corners (doc/layout.rst). Both planted circuit faults of signoff/hpf.toml were caught in that run: aux_gain_1 fails amp_ratio and seq_hold_with_pd fails seq_bench. After that run, the grid's tightest response point, gain_4mhz at ss, 1.62 V, 85 C (+0.497 dB), became the row gain_4mhz_ss_lv_hot of signoff/hpf.toml, and the tune bench reads the X capacitance past R1; neither was in the run above. The noise figure is an estimate from .noise and includes the load section's noise. The stability bench opens the amplifier loops on schematic views of gm_lin, because the drawn cell has no port at the SUM and GATE joint. The mismatch record of `make mismatch` (100 samples) is from the schematic before the layout (doc/crossings.rst).
 
 The plots below are from an earlier run on the schematic.
 
