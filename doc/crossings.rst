@@ -255,25 +255,34 @@ with its passives, so it is kept by this grid alone.
 ----------------------
 
 ``make mismatch`` ran im3 at tt with 100 mismatch samples on commit
-b2f5e41 (the sources of the grid run), on the schematic netlists, from
-08:29 to 09:10 UTC with five runs at a time. mk/mismatch.py summarised
-the samples as listed below, and the run's own log gave the spread of the
-other figures.
+352c31c, with gm_lin_n and gm_lin_p from the project's extraction (each
+merged transistor drawing the mismatch of its whole area) and every other
+block from its schematic, from 19:29 to 20:07 UTC with eight runs at a
+time. mk/mismatch.py summarised the IM3 samples, and the samples' own
+logs gave the spread of the other figures, as listed below.
 
-=============================  ===========  ===========  =========
-figure                         worst        mean         sigma
-=============================  ===========  ===========  =========
-IM3 (dBc)                      -55.9 (88)   -63.7        3.46
-IM3 at X (dBc)                 -55.4                     3.41
-f2-f1 (dBc)                    -29.4                     6.88
-VM tone (mV)                   0.67                      0.031
-Ga tap ratio error (%)         -1.51 to +1.26            0.52
-Ga tap phase (deg)             0.67                      0.094
-=============================  ===========  ===========  =========
+=============================  ===============  ===========  =========
+figure                         worst            mean         sigma
+=============================  ===============  ===========  =========
+IM3 (dBc)                      -48.8 (88)       -59.7        2.89
+IM3 at X (dBc)                 -48.6            -59.5        2.92
+f2-f1 (dBc)                    -27.6            -38.5        5.18
+VM tone (mV)                   0.64             0.53         0.030
+Ga tap ratio error (%)         -1.86 to +1.15   +0.09        0.47
+Ga tap phase (deg)             1.28             0.96         0.15
+=============================  ===============  ===========  =========
 
-Every sample holds the -44 dBc limit with 11.9 dB to spare. The second
-order product at 1 MHz, which the pair offsets make, reaches -29.4 dBc
-in the worst sample against -51.2 dBc without mismatch. It has no limit.
+Every sample holds the -44 dBc limit, the worst with 4.8 dB to spare.
+The schematic record of commit b2f5e41, before the layout, read -55.9 dBc
+at worst (also sample 88), -63.7 dBc mean and 3.46 dB sigma, with
+neither the drawn cells nor R1. Without mismatch, IM3 at tt read
+-64.6 dBc with the extracted cells before R1 (CI run of dd53cb8) and
+-61.8 dBc with R1 and C2 of 65 um (CI run of 352c31c), so the series
+resistor costs about 3 dB of the margin at tt; the sign-off's three
+corners and the grid hold -50.0 dBc or better. The second-order product at 1 MHz, which the pair offsets make,
+reaches -27.6 dBc in the worst sample against -48.6 dBc without
+mismatch; it has no limit. VM's tone exceeds the 0.5 mV budget in most
+samples (pending, vm_tone).
 
 5. Not run
 ----------
@@ -281,6 +290,4 @@ in the worst sample against -51.2 dBc without mismatch. It has no limit.
 The grid runs no mismatch, and the pd, power, noise, function and
 startup benches run at the three locked corners only. The grid runs the
 drawn gm_lin from the project's extraction and every other block from
-its schematic; the other blocks are not drawn. The mismatch record in
-section 4 is from the schematic, before the layout, and has not been run
-again on the extracted cells.
+its schematic; the other blocks are not drawn.

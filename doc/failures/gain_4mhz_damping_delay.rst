@@ -48,3 +48,8 @@ C2 65 um and the lead resistor 5.73 x 40 um. The corner and grid figures
 of this revision are in the README and doc/crossings.rst. The filter
 now takes its input through R1, so the source impedance adds to it; the
 specification's 50 ohm source is the one that the benches use.
+
+Cost. IM3 at tt went from -64.6 dBc (extracted cells before R1, CI run of
+dd53cb8) to -61.8 dBc (CI run of 352c31c); slow_cold went from -52.3 to
+-54.1 dBc and the grid's worst point reads -50.0 dBc, so the linearity
+rows keep their room where they are tightest.

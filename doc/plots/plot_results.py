@@ -25,7 +25,7 @@ def response(run):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for label, fc, colour in (("low", 1e6, "tab:blue"), ("high", 4e6, "tab:red")):
         freq, gain = read_record(run / "tune" / "tt" / f"tune_{label}.txt")
-        axes.semilogx(freq, gain, color=colour, label=f"{fc / 1e6:g} MHz setting, schematic")
+        axes.semilogx(freq, gain, color=colour, label=f"{fc / 1e6:g} MHz setting, extracted gm_lin")
         axes.semilogx(freq, ideal_gain_db(freq, fc), color=colour, linestyle=":", label=f"ideal, {fc / 1e6:g} MHz")
     axes.set_xlim(1e5, 1e8)
     axes.set_ylim(-50, 5)

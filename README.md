@@ -58,7 +58,7 @@ The sequencer `hpf_seq` (rtl/hpf_seq.sv) has the ports below.
 
 ## 3. Results
 
-The table gives the rows of the specification with their limits, their figures at tt and at the worst corner or grid point, and their state. The corner figures come from the CI run of commit e4fc3c4 in a fresh clone with an empty HOME on 2026-12-24 (`.ci/run`, 23.5 minutes on 8 cores, 18:25 to 18:48 UTC), with gm_lin_n and gm_lin_p from the project's extraction of the drawn cells and every other block from its schematic. signoff labels every figure of this configuration "on the schematic", because its kind judges no layout, but the gm_lin cells in its benches are the extracted ones. The grid figures come from `make crossings` on the same commit and view (doc/crossings.rst). That run ended SIGNOFF FAIL only because two rows of `signoff/pending` (gain_4mhz and the fault aux_gain_1) no longer failed, so signoff asked for their removal; they are removed. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low).
+The table gives the rows of the specification with their limits, their figures at tt and at the worst corner or grid point, and their state. The corner figures come from the CI run of commit 352c31c in a fresh clone with an empty HOME on 2026-12-24 (`.ci/run`, 1,404 s or 23.4 minutes on 8 cores, 19:02 to 19:25 UTC), with gm_lin_n and gm_lin_p from the project's extraction of the drawn cells and every other block from its schematic. It ended SIGNOFF OPEN for signoff/hpf.toml, with model_im3 the only open item, and SIGNOFF PASS for signoff/gm_lin.toml. signoff labels every figure of this configuration "on the schematic", because its kind judges no layout, but the gm_lin cells in its benches are the extracted ones. The grid figures come from `make crossings` on commit e4fc3c4, whose circuit is the same (doc/crossings.rst). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low).
 
 | row | limit | tt | worst corner | worst of the ten grid points | state |
 |-----|-------|----|--------------|------------------------------|-------|
@@ -77,6 +77,7 @@ The table gives the rows of the specification with their limits, their figures a
 | gain_4mhz | -0.5 to 0.5 dB | +0.30 | +0.38 (fast_hot) | +0.497 (ss, 1.62 V, 85 C) | met |
 | peak_4mhz | -0.5 to 0.5 dB | -0.04 | +0.23 (fast_hot) | -0.34 (ss, 1.98 V, -40 C) | met |
 | peak_4mhz_ss_hv_cold (ss, 1.98 V, -40 C) | -0.5 to 0.5 dB | | -0.34 | | met |
+| gain_4mhz_ss_lv_hot (ss, 1.62 V, 85 C) | -0.5 to 0.5 dB | | +0.497 | | met |
 | noise_stretch (1 MHz setting) | <= 100 uVrms | 465 | 513 (fast_hot) | | stretch, unmet |
 | power (tt) | <= 6 mW | 3.55 | 3.55 | | met |
 | pd_current (fast_hot) | <= 2 uA | | 1.55 | | met |
@@ -91,9 +92,9 @@ The table gives the rows of the specification with their limits, their figures a
 | seq_setup_slack, seq_hold_slack (routed, 5% derate) | >= 0 ns | 67.4, 0.155 | | | met |
 | seq_violations (routed) | 0 | 0 | | | met |
 
-The drawn cells' own configuration, signoff/gm_lin.toml, ended SIGNOFF PASS in the same CI run: zero DRC errors, an LVS match for both cells, the planted layout fault caught, and the gm_lin bench within its -47 dBc row at the three corners (doc/layout.rst). Both planted circuit faults of signoff/hpf.toml were caught in that run: aux_gain_1 fails amp_ratio and seq_hold_with_pd fails seq_bench. After that run, the grid's tightest response point, gain_4mhz at ss, 1.62 V, 85 C (+0.497 dB), became the row gain_4mhz_ss_lv_hot of signoff/hpf.toml, and the tune bench reads the X capacitance past R1; neither was in the run above. The noise figure is an estimate from .noise and includes the load section's noise. The stability bench opens the amplifier loops on schematic views of gm_lin, because the drawn cell has no port at the SUM and GATE joint. The mismatch record of `make mismatch` (100 samples) is from the schematic before the layout (doc/crossings.rst).
+The drawn cells' own configuration, signoff/gm_lin.toml, ended SIGNOFF PASS in the same CI run: zero DRC errors, an LVS match for both cells, the planted layout fault caught, and the gm_lin bench within its -47 dBc row at the three corners (doc/layout.rst). Both planted circuit faults of signoff/hpf.toml were caught in that run: aux_gain_1 fails amp_ratio and seq_hold_with_pd fails seq_bench. The row gain_4mhz_ss_lv_hot keeps the grid's tightest response point in CI. The noise figure is an estimate from .noise and includes the load section's noise. The stability bench opens the amplifier loops on schematic views of gm_lin, because the drawn cell has no port at the SUM and GATE joint. `make mismatch` ran 100 samples at tt on commit 352c31c with the extracted gm_lin: IM3 -48.8 dBc at worst (sample 88), -59.7 dBc mean, 2.89 dB sigma (doc/crossings.rst).
 
-The plots below are from an earlier run on the schematic.
+The plots below are from the records of the CI run of commit 352c31c, with the extracted gm_lin.
 
 ![response at tt](doc/plots/response_tt.png)
 
