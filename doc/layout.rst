@@ -55,8 +55,8 @@ KLayout deck and Magic's full rules), LVS with Magic and Netgen against
 the schematic that mk/lvs.py writes from spice/gm_lin_*.spice and the leaf
 netlists without their estimated wire loads, and the gm_lin bench on the
 extracted netlist at tt, slow_cold and fast_hot. The run of commit
-e4fc3c4 in a fresh clone (the CI run in the README) ended SIGNOFF PASS,
-with the figures below.
+352c31c in a fresh clone (the CI run in the README) ended SIGNOFF PASS,
+with the figures below; the CI runs of e4fc3c4 and cb87b4f gave the same.
 
 ==========================  ===========================
 figure                      value
@@ -81,7 +81,8 @@ whole area (doc/failures/pex_merge_mismatch.rst). Each cell keeps 118
 instances of the 362 that signoff's own extraction gives, of which 76
 are resistor units, and the filter runs about four times faster: a
 0.4 us im3 transient at tt took 23 s against 68 s, with OUT, X and the
-taps equal to 1e-10 V. The layout script draws text labels (no ports) on
+taps equal to 1e-10 V (the im3 deck of signoff sim at tt, cut to 0.4 us
+and one IREF step, run by hand on both netlists before commit e4fc3c4). The layout script draws text labels (no ports) on
 the inner nets that benches read by name: tap1, tapc, amp1 and ampc.
 signoff checks that the netlist matches the schematic and holds at least
 half of Magic's capacitance; both cells carry the same 2,025 fF of

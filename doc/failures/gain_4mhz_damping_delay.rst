@@ -7,8 +7,8 @@
 
 With the drawn gm_lin in every bench, the 10 MHz gain of the 4 MHz
 setting read +0.57 to +0.66 dB against the ideal response (tt, slow_cold,
-fast_hot; the sign-off run of commit 6b0c343 with the project's own
-extraction), over the 0.5 dB limit, while the 1 MHz setting stayed at
+fast_hot; signoff run signoff/hpf.toml on commit 6b0c343 with the
+project's extraction, then uncommitted, in place of signoff's), over the 0.5 dB limit, while the 1 MHz setting stayed at
 -0.24 to -0.34 dB. Five lengths of the lead resistor (24 to 44 um) had
 moved it by 0.07 dB at most, as they should not reach it: the lead
 resistor acts on the Ga-Gb loop, and this error sits in the
@@ -27,7 +27,8 @@ Fix. A resistor R1 in series with C1 turns Gc on X into Gc + s R1 C1 Gc,
 a positive capacitance R1 C1 Gc that scales with Gc as the error does.
 R1 also adds R1 C1 Ga Gb / C2 of damping, which lowers both peaks. Runs
 of the tune bench at tt, slow_cold and fast_hot (``signoff sim
-signoff/hpf.toml tune --corner CORNER --samples 0``), figures as gain_4mhz
+signoff/hpf.toml tune --corner CORNER --samples 0`` on the extracted
+gm_lin, in copies of the working tree before commit e4fc3c4), figures as gain_4mhz
 / peak_4mhz / peak_1mhz at the worst corner:
 
 ===========================================  ==========  ===========  ===========
