@@ -5,7 +5,7 @@
 * Run through benches/tuned.py, which sets iref_high for the 4 MHz cutoff.
 
 .include ../spice/hpf.spice
-.include seq_drive.spice
+.include ../build/spice/hpf_seq.spice
 
 * supplies
 vdd     vdd  0 {vdd}
@@ -22,7 +22,7 @@ crst    rst_n   0 10f
 vwake   wakesrc 0 pwl(0 0 500n 0 501n {vdd})
 rwake   wakesrc wake 100
 cwake   wake    0 10f
-xseq    clk rst_n wake pd hold ready vdd 0 seq_drive
+xseq    clk rst_n wake pd hold ready vdd 0 hpf_seq
 
 * reference current, 4 MHz setting, from a bench pfet mirror
 iset    pg 0 {iref_high}
@@ -47,7 +47,24 @@ cl      outl 0 0.5p
 .control
 set num_threads=1
 tran 0.5n 8u 0 1n
-meas tran ready_level find v(ready) at=3u
+
+* output levels before WAKE and once READY
+* A level off the rails fails the run through tuned.py, which takes a line
+* beginning with Error as fatal.
+meas tran supply    find v(vdd)   at=7u
+meas tran pd_min    min  v(pd)    from=0.3u to=0.5u
+meas tran hold_min  min  v(hold)  from=0.3u to=0.5u
+meas tran ready_max max  v(ready) from=0.3u to=0.5u
+meas tran pd_max    max  v(pd)    from=3u to=8u
+meas tran hold_max  max  v(hold)  from=3u to=8u
+meas tran ready_min min  v(ready) from=3u to=8u
+if pd_min < 0.9 * supply | hold_min < 0.9 * supply | ready_max > 0.1 * supply
+  echo "Error: sequencer outputs not at clean levels before WAKE"
+end
+if pd_max > 0.1 * supply | hold_max > 0.1 * supply | ready_min < 0.9 * supply
+  echo "Error: sequencer outputs not at clean levels after READY"
+end
+
 linearize v(src) v(out)
 wrdata function_src.txt v(src)
 wrdata function_out.txt v(out)

@@ -5,10 +5,10 @@
 * Run through benches/tuned.py, which sets iref_high for the 4 MHz cutoff.
 
 .include ../spice/hpf.spice
-.include seq_drive.spice
+.include ../build/spice/hpf_seq.spice
 
 * supplies
-* VDD carries the filter, the sequencer's drivers and the reference current.
+* VDD carries the filter, the routed sequencer and the reference current.
 vdd     vdd  0 {vdd}
 vddl    vddl 0 {vdd}
 vddr    vddr 0 {vdd}
@@ -23,7 +23,9 @@ crst    rst_n   0 10f
 vwake   wakesrc 0 dc 0
 rwake   wakesrc wake 100
 cwake   wake    0 10f
-xseq    clk rst_n wake pd hold ready vdd 0 seq_drive
+* vseq reads the sequencer's own share of the VDD current.
+vseq    vdd     vdds 0
+xseq    clk rst_n wake pd hold ready vdds 0 hpf_seq
 
 * reference current, 4 MHz setting, from a bench pfet mirror
 * In power-down the series switch opens and the mirror output collapses.
@@ -47,8 +49,26 @@ cl      outl 0 0.5p
 set num_threads=1
 tran 1n 10u 0 5n
 meas tran pd_avg avg i(vdd) from=8u to=10u
-meas tran pd_level find v(pd) at=9u
+meas tran seq_avg avg i(vseq) from=8u to=10u
 let pd_current_ua = -pd_avg * 1e6
-print pd_current_ua
+let seq_current_ua = seq_avg * 1e6
+print pd_current_ua seq_current_ua
+
+* output levels
+* The sequencer's flops start unknown, so a level off the rails fails the
+* run through tuned.py, which takes a line beginning with Error as fatal.
+meas tran supply    find v(vdd)   at=9u
+meas tran pd_min    min  v(pd)    from=8u to=10u
+meas tran hold_min  min  v(hold)  from=8u to=10u
+meas tran ready_max max  v(ready) from=8u to=10u
+if pd_min < 0.9 * supply
+  echo "Error: PD below 90% of VDD in power-down"
+end
+if hold_min < 0.9 * supply
+  echo "Error: HOLD below 90% of VDD in power-down"
+end
+if ready_max > 0.1 * supply
+  echo "Error: READY above 10% of VDD in power-down"
+end
 .endc
 .end

@@ -2,9 +2,9 @@
 * ==========================================================================
 *  search.sp  --  IREF bisection on the filter and its load
 * ==========================================================================
-* d_cosim runs only once in a circuit, so the benches that carry the
-* sequencer find their IREF in this separate deck first. benches/tuned.py
-* puts the cutoff in place of TARGET_HZ.
+* The sequencer holds the filter in power-down at the operating point, so
+* the benches that carry it find their IREF in this deck first, with PD and
+* HOLD tied low. benches/tuned.py puts the cutoff in place of TARGET_HZ.
 .param iref=20u
 
 .include ../spice/hpf.spice

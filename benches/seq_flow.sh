@@ -1,22 +1,20 @@
 #!/usr/bin/env bash
 # ==========================================================================
-#  seq_flow.sh  --  route the sequencer and time it at two corners
+#  seq_flow.sh  --  time the routed sequencer at two corners
 # ==========================================================================
 set -euo pipefail
 
 ROOT=$(pwd)
 CONFIG=$ROOT/flow/hpf_seq
-FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+FLOW=$ROOT/build/flow/hpf_seq
+RESULTS=$FLOW/results/sky130hd/hpf_seq/base
+REPORTS=$FLOW/reports/sky130hd/hpf_seq/base
+LOGS=$FLOW/logs/sky130hd/hpf_seq/base
 PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 LIB_DIR=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 SLOW_LIB=$LIB_DIR/sky130_fd_sc_hd__ss_100C_1v60.lib
 FAST_LIB=$LIB_DIR/sky130_fd_sc_hd__ff_n40C_1v95.lib
-NUM_CORES=${NUM_CORES:-2}
-WORK=${SIGNOFF_DIR:-$ROOT/build/flow}/hpf_seq
-export FLOW_HOME PDK_ROOT NUM_CORES
-
-# Yosys's abc hangs under a long TMPDIR, so the short system one is used.
-export TMPDIR=/tmp
+WORK=${SIGNOFF_DIR:-$ROOT/build/seq_flow}
 
 fail() {
     echo "seq_flow: $*" >&2
@@ -24,32 +22,20 @@ fail() {
 }
 
 # --------------------------------------------------------------------------
-#  Flow
+#  Flow results
 # --------------------------------------------------------------------------
-# ORFS skips steps whose outputs exist, so every run starts from an empty
-# folder to avoid timing an old layout.
-rm -rf "$WORK"
-mkdir -p "$WORK/home"
-cd "$WORK"
-WORK=$(pwd)
-RESULTS=$WORK/results/sky130hd/hpf_seq/base
-REPORTS=$WORK/reports/sky130hd/hpf_seq/base
-LOGS=$WORK/logs/sky130hd/hpf_seq/base
-
-# Yosys and KLayout write their history and settings under HOME, which may
-# be empty or shared, so they get a private one inside the run folder.
-export HOME=$WORK/home
-
-if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$CONFIG/config.mk" \
-        WORK_HOME="$WORK" FLOW_VARIANT=base NUM_CORES="$NUM_CORES" \
-        > flow.log 2>&1; then
-    tail -n 40 flow.log >&2
-    fail "flow failed, see $WORK/flow.log"
-fi
-
+# The flow runs in make (mk/rtl.mk), which copies its sources beside the
+# results, so a layout routed from other sources is refused.
 for file in 6_final.odb 6_final.spef; do
-    [ -s "$RESULTS/$file" ] || fail "flow left no $file"
+    [ -s "$RESULTS/$file" ] || fail "no $file from the flow, run make"
 done
+for source in rtl/hpf_seq.sv flow/hpf_seq/config.mk flow/hpf_seq/constraint.sdc; do
+    cmp -s "$ROOT/$source" "$FLOW/sources/$(basename "$source")" \
+        || fail "the sequencer was routed from another $source, run make"
+done
+
+mkdir -p "$WORK"
+cd "$WORK"
 
 # --------------------------------------------------------------------------
 #  Timing
@@ -89,10 +75,12 @@ antennas=$(read_number "$WORK/antennas.txt")
 # The router leaves an empty report when it is clean, so its last iteration
 # count in the log must agree with the report before either is trusted.
 drc_report=$REPORTS/5_route_drc.rpt
+drc_log=$LOGS/5_2_route.log
 [ -f "$drc_report" ] || fail "no detailed routing report"
+[ -f "$drc_log" ] || fail "no detailed routing log"
 drc_listed=$(grep -c '^violation type' "$drc_report" || true)
 drc_logged=$(sed -n 's/.*DRT-0199.*Number of violations = \([0-9]*\).*/\1/p' \
-    "$LOGS/5_2_route.log" | tail -n 1)
+    "$drc_log" | tail -n 1)
 [ -n "$drc_logged" ] || fail "no violation count in the detailed routing log"
 [ "$drc_listed" -eq "$drc_logged" ] \
     || fail "routing report lists $drc_listed violations, the log $drc_logged"

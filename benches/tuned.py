@@ -50,14 +50,6 @@ def main(argv):
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck, settings = argv[0], argv[1:]
 
-    # d_cosim lower-cases its path, so the compiled RTL is linked here and
-    # the driver is copied with that path in place of $ROOT.
-    link = folder / "hpf_seq"
-    if not link.exists():
-        link.symlink_to(ROOT / "build" / "rtl" / "hpf_seq")
-    driver = (ROOT / "benches" / "seq_drive.spice").read_text()
-    (folder / "seq_drive.spice").write_text(driver.replace("$ROOT/build/rtl/hpf_seq", "./hpf_seq"))
-
     params = []
     for setting in settings:
         label, _, hertz = setting.partition("=")

@@ -54,12 +54,13 @@ The cases of the first review are listed below.
        im3_ff_hv_cold and im3_ss_lv_hot in CI. Met.
    * - R3
      - The sequencer's clocked flops would draw about 2 uA in
-       power-down, and d_cosim hides it.
+       power-down.
      - high
      - The counter and synchroniser sit behind the kit clock gate,
        enabled by WAKE alone, and every flop is cleared in power-down.
-     - pd at fast_hot with CLK running (run). The routed sequencer at
-       transistor level is not in the deck yet (pending).
+     - pd at fast_hot with CLK running, with the routed sequencer at
+       transistor level on the filter's VDD. The bench also prints the
+       sequencer's own share as seq_current_ua.
    * - R4
      - Regular hold switches do not conduct when slow and cold, and
        switches to VM cannot silence OUT, because C1 drives its whole

@@ -28,7 +28,11 @@ set_timing_derate -late  1.05
 # Port environment
 # ----------------------------------------------------------------------------
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
-set_load 0.01 [all_outputs]
+
+# PD and HOLD carry the filter's own pins, 49 and 59 fF at tt, with room
+# for the wire between the macros.
+set_load 0.07 [get_ports {pd hold}]
+set_load 0.01 [get_ports ready]
 
 # ----------------------------------------------------------------------------
 # Inputs

@@ -2,7 +2,7 @@
 
 duffel-hpf is a hard macro for the baseband of a 1.8 V SKY130 radio or FMCW radar receiver. It is a tunable second-order, 1 dB-ripple Chebyshev gm-C high-pass filter whose cutoff is set to 1 or 4 MHz by a reference current. Each of its three transconductors cancels the third-order distortion of its differential pairs by feedforward: two unit transconductors driven through a gain -1 inverter amplifier, less one driven through a gain -18/14 inverter amplifier, leave 0.36 of one unit's gm. The pair gates take the amplifiers' outputs from a tap at half of each feedback string. Every unit takes VM, the switching point of a replica inverter, as its reference, and a regulator holds the inverters' supply VDDI so that VM sits near 1.0 V at every corner. A power-down input and a wake-up sequencer hold the filter at signal ground until its bias has settled.
 
-This is the second revision on transistors. Its transconductors gm_lin_n and gm_lin_p are drawn in Magic and simulated from their extracted netlists in every filter bench, and the other blocks from their schematics. With the extracted transconductors it holds every row of the specification over the whole range of the ten-point grid (doc/crossings.rst); the Verilog-A model is not built yet. The open parts are listed in `signoff/pending`, and nothing here is signed off until `signoff` ends with SIGNOFF PASS.
+This is the second revision on transistors. Its transconductors gm_lin_n and gm_lin_p are drawn in Magic and simulated from their extracted netlists in every filter bench, and the other blocks from their schematics. The sequencer is placed and routed in the build, and the pd, wakeup and function benches simulate its routed kit cells at transistor level on the filter's VDD. With the extracted transconductors it holds every row of the specification over the whole range of the ten-point grid (doc/crossings.rst); the Verilog-A model is not built yet. The open parts are listed in `signoff/pending`, and nothing here is signed off until `signoff` ends with SIGNOFF PASS.
 
 ## 1. Block diagram
 
@@ -26,7 +26,7 @@ X and Y are separate nets. Gb and Gc deliver their current into X, Ga into Y, an
   bias: IREF switch and tail mirror (NB), NBF, both gated by PD
   vddi_reg: bandgap-referenced regulator for VDDI, sensing VMR, off in PD
   cas_bias: cascode gates NCAS (about VM + 0.27 V) and PCAS for the units' wide-swing mirrors
-  hpf_seq (SystemVerilog, gated clock, routed in sky130hd): CLK, RST_N, WAKE -> PD, HOLD, READY
+  hpf_seq (SystemVerilog, gated clock, routed in sky130hd, simulated from its cells): CLK, RST_N, WAKE -> PD, HOLD, READY
 ```
 
 The transfer is H(s) = s^2 C1 C2 / (s^2 C1 C2 + s C2 Gc + Ga Gb), and IN to Y is band-pass. R1 (res_generic_po 5 x 15.6 um) in series with C1 turns Gc's delay, a negative capacitance on X, back into a positive one of R1 C1 Gc, and the lead resistor does the same for the Ga-Gb loop (doc/failures/gain_4mhz_damping_delay.rst).
@@ -108,7 +108,7 @@ Both result plots are made by `python3 doc/plots/plot_results.py build/signoff/h
 
 ## 4. Use
 
-Two commands run on a fresh machine from the project's root. The first builds the netlists and the sequencer and simulates the filter at typical, printing its response figures and its rejection of a 0.4 MHz tone. The second runs the measurement tests and the whole sign-off of both configurations.
+Two commands run on a fresh machine from the project's root. The first builds the netlists, routes the sequencer and writes its transistor netlist, and simulates the filter at typical, printing its response figures and its rejection of a 0.4 MHz tone. The second runs the measurement tests and the whole sign-off of both configurations.
 
 ```
 make sim
@@ -117,7 +117,7 @@ make test
 
 `make test` is the project's test command, which `.ci/run` calls. It runs pytest on the measurement scripts, prints `signoff/pending`, draws gm_lin, and runs `signoff run` on signoff/gm_lin.toml and signoff/hpf.toml. Two longer records run outside CI: `make crossings` runs the main benches over the ten points of the range in doc/crossings.rst, and `make mismatch` runs im3 at tt with 100 mismatch samples and prints the worst, the mean and the spread.
 
-The project needs these tools on the machine: ngspice 45 with XSPICE and its ivlng co-simulation library, xschem, Magic, Netgen, KLayout, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff` means signed off. While rows stand in `signoff/pending`, it ends with SIGNOFF OPEN.
+The project needs these tools on the machine: ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff` means signed off. While rows stand in `signoff/pending`, it ends with SIGNOFF OPEN.
 
 ## 5. Sources
 
@@ -128,10 +128,11 @@ The sources are laid out as listed below.
 | xschem/ | leaf cells as xschem schematics and symbols (inv_amp_1, inv_amp_c, vm_replica, unit_gm, cas_bias, buf, bias, vddi_reg, out_sf, hold_sw, out_hold) |
 | spice/ | the levels above: gm_lin_n, gm_lin_p, hpf |
 | layout/ | the Magic Tcl script that draws gm_lin_n and gm_lin_p, and the one that extracts them for the benches |
-| rtl/ | the sequencer |
-| benches/ | one ngspice deck per bench, the sequencer driver and the block benches |
+| rtl/ | the sequencer and its testbench |
+| flow/ | the sequencer's flow configuration, constraints and timing scripts |
+| benches/ | one ngspice deck per bench, the tuning search, the sequencer's scripts and the block benches |
 | measure/ | IM3 and IM2 by FFT, tone amplitude and tap ratio, the ideal response, wake-up envelope and rejection |
-| mk/ | make fragments, the bench views of the section (sections.py), the LVS schematics, the grid's tables and the mismatch summary |
+| mk/ | make fragments, the bench views of the section (sections.py), the LVS schematics, the sequencer's flow and transistor netlist (seq_netlist.py), the grid's tables and the mismatch summary |
 | tests/ | pytest tests of the measurements, their records in tests/cases, the planted faults in tests/faults |
 | signoff/ | the configurations, the copy of the locked limits and the pending list |
 | doc/ | the design review table, the crossing record, the layout, failure notes and plots |
