@@ -6,7 +6,7 @@ export PDK_ROOT
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 
-.PHONY: all netlists sim test crossings mismatch clean
+.PHONY: all netlists sim test crossings mismatch linearity clean
 all: netlists rtl layout
 
 include mk/xschem.mk
@@ -60,6 +60,21 @@ mismatch: all
 	  --out build/mismatch/im3 > build/mismatch/im3.log 2>&1
 	$(PYTHON) mk/mismatch.py build/mismatch/im3/spec/values.csv im3_mismatch > build/mismatch/summary.txt
 	@cat build/mismatch/summary.txt
+
+# --------------------------------------------------------------------------
+#  Linearity on the model, outside CI
+# --------------------------------------------------------------------------
+# IM3 against tone level and placement at both settings, at tt, with two
+# points checked against the transistors. The table lands in
+# build/linearity/linearity.csv, failures included.
+linearity: all
+	@rm -rf build/linearity && mkdir -p build/linearity
+	@cat signoff/hpf.toml mk/linearity.toml > build/linearity/hpf.toml
+	$(SIGNOFF) sim build/linearity/hpf.toml linearity --corner tt --samples 0 -j 1 \
+	  --out build/linearity/run > build/linearity/run.log 2>&1 || { tail -n 20 build/linearity/run.log; exit 1; }
+	@cp build/linearity/run/spec/linearity/tt/linearity.csv build/linearity/linearity.csv
+	@cat build/linearity/linearity.csv
+	@grep -h '^linearity tt\|^row \|err_db\|worst_' build/linearity/run.log || true
 
 clean:
 	rm -rf build

@@ -175,6 +175,49 @@ def values_csv(samples, row="im3_mismatch"):
     return lines
 
 
+# --------------------------------------------------------------------------
+#  Block sweeps of the model fit
+# --------------------------------------------------------------------------
+# One gm_lin three times on one X sweep, in the column order of
+# benches/model_blocks.sp: whole, aux at VM, main input at VM.
+SWEEP_STEP  = 0.004
+SWEEP_SPAN  = 0.32
+MAIN_UNIT   = (1.2e-4, 3e-5, -2.0e-3, 1e-4, 5e-3)
+CANC_UNIT   = (-1.2e-4, 2e-5, 2.1e-3, -1e-4, -4e-3)
+TAP_GAINS   = (-0.46, -0.58)
+LEVEL       = 1.0
+TAP_LEVEL   = 0.95
+
+
+def polynomial(coefficients, u):
+    return sum(c * u ** (k + 1) for k, c in enumerate(coefficients))
+
+
+def block_sweep(canc_moves=False, vectors=14, falling=True):
+    # X ramps up from -SWEEP_SPAN and back down, as in the bench; a charging
+    # current follows the ramp's sign and must cancel in the fit's average.
+    lines = []
+    points = round(2 * SWEEP_SPAN / SWEEP_STEP)
+    ramp = [-SWEEP_SPAN + k * SWEEP_STEP for k in range(points + 1)]
+    schedule = [(x, 1) for x in ramp] + [(SWEEP_SPAN, 0)] * 5
+    if falling:
+        schedule += [(x, -1) for x in reversed(ramp)]
+    for k, (x, direction) in enumerate(schedule):
+        b = LEVEL - 0.01 + 0.92 * x - 0.02 * x ** 3
+        u = b - (LEVEL - 0.01)
+        tap1, tapc = TAP_GAINS[0] * u, TAP_GAINS[1] * u
+        charge = direction * 3e-7 * (1 + 10 * u ** 2)
+        whole = [b, TAP_LEVEL + tap1, TAP_LEVEL + tapc,
+                 2 * polynomial(MAIN_UNIT, tap1) + polynomial(CANC_UNIT, tapc) + 1e-7 + charge]
+        main = [b, TAP_LEVEL + tap1, TAP_LEVEL + (0.1 * tapc if canc_moves else 0.0),
+                2 * polynomial(MAIN_UNIT, tap1) - 2e-7 + charge]
+        canc = [b, TAP_LEVEL, TAP_LEVEL + tapc, polynomial(CANC_UNIT, tapc) + 3e-7 - charge]
+        values = ([x, LEVEL - 0.05] + whole + main + canc)[:vectors]
+        time = k * 0.25e-6
+        lines.append("".join(f"{time: .10e} {value: .10e} " for value in values) + "\n")
+    return lines
+
+
 CASE_LIST = {
     "im3_m30.txt":          lambda: two_tone(1, -30, -30),
     "im3_m60.txt":          lambda: two_tone(2, -60, -60),
@@ -213,6 +256,10 @@ CASE_LIST = {
     "mm_garbled.csv":       lambda: values_csv([(1, -60), (2, "n/a"), (3, -55)]),
     "mm_one.csv":           lambda: values_csv([(1, -60)]),
     "mm_other_row.csv":     lambda: values_csv([(1, -60), (2, -55)], row="im3_plain"),
+    "model_dc_known.txt":   block_sweep,
+    "model_dc_moving.txt":  lambda: block_sweep(canc_moves=True),
+    "model_dc_short.txt":   lambda: block_sweep(vectors=13),
+    "model_dc_rising.txt":  lambda: block_sweep(falling=False),
 }
 
 

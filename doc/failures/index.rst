@@ -1,7 +1,10 @@
-.. ===================================================================..  index.rst  --  design failure notes
-.. ===================================================================
+.. ==========================================================================
+..  index.rst  --  design failure notes
+.. ==========================================================================
+
 Design failure notes
-=============
+====================
+
 Each note gives a failure met while the filter was built and revised,
 its cause and its fix. The figures in a note come from ``signoff sim signoff/hpf.toml
 BENCH --corner CORNER`` on the schematic netlists of the revision at that
@@ -43,3 +46,4 @@ every row are those of the sign-off run in the README.
    layout_string_load
    pex_merge_mismatch
    gain_4mhz_damping_delay
+   model_fit
