@@ -23,12 +23,18 @@ sim: all
 # --------------------------------------------------------------------------
 #  Tests and sign-off
 # --------------------------------------------------------------------------
+# The two configurations run side by side, as the drawn cells' own runs
+# would otherwise add their minutes to CI; gm_lin's report follows hpf's.
 test: all
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	@echo "== signoff/pending"
 	@cat signoff/pending
-	$(SIGNOFF) run signoff/gm_lin.toml
-	$(SIGNOFF) run signoff/hpf.toml
+	@mkdir -p build
+	@$(SIGNOFF) run signoff/gm_lin.toml > build/signoff_gm_lin.log 2>&1 & gm_lin=$$!; \
+	  $(SIGNOFF) run signoff/hpf.toml; hpf=$$?; \
+	  wait $$gm_lin; gm=$$?; \
+	  echo "signoff run signoff/gm_lin.toml"; cat build/signoff_gm_lin.log; \
+	  test $$hpf -eq 0 && test $$gm -eq 0
 
 # --------------------------------------------------------------------------
 #  Crossings, outside CI

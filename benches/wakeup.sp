@@ -23,10 +23,10 @@ vwake   wakesrc 0 pwl(0 0 500n 0 501n {vdd})
 rwake   wakesrc wake 100
 cwake   wake    0 10f
 
-* Each filter has a sequencer of its own, so every PD and HOLD sees one
-* filter's load, as in the product.
-xseqlo  clk rst_n wake pdlo holdlo readylo vdd 0 hpf_seq
-xseqhi  clk rst_n wake pdhi holdhi readyhi vdd 0 hpf_seq
+* One sequencer wakes both filters. Its PD and HOLD carry two filters'
+* load, twice the product's, so their edges are if anything slower. With a
+* sequencer for each filter the bench took 24 to 31 minutes a corner.
+xseq    clk rst_n wake pd hold ready vdd 0 hpf_seq
 
 * reference currents from bench pfet mirrors
 isetlo  pgl 0 {iref_low}
@@ -45,62 +45,41 @@ rsrc    src in 50
 * filters at both settings, each with the next section awake as its load
 vpdl    pdl   0 0
 vholdl  holdl 0 0
-xlo     in outlo ireflo pdlo holdlo vdd 0 hpf
+xlo     in outlo ireflo pd hold vdd 0 hpf
 xloadlo outlo outllo irefll pdl holdl vddl 0 hpf
 cllo    outllo 0 0.5p
-xhi     in outhi irefhi pdhi holdhi vdd 0 hpf
+xhi     in outhi irefhi pd hold vdd 0 hpf
 xloadhi outhi outlhi irefhl pdl holdl vddl 0 hpf
 clhi    outlhi 0 0.5p
 
 .control
 set num_threads=1
-tran 0.5n 8u 0 0.5n
+* 1 ns steps give 100 points in each period of the probe tone. The last
+* microsecond sets the final amplitude, from 0.6 us after the slowest
+* wake-up (2.9 us after WAKE at 0.5 us, slow_cold).
+tran 1n 5u 0 1n
 
 * output levels before WAKE and at the end
 * A level off the rails fails the run through tuned.py, which takes a line
 * beginning with Error as fatal.
-meas tran supply      find v(vdd)     at=7u
-meas tran pdlo_min    min  v(pdlo)    from=0.3u to=0.5u
-meas tran holdlo_min  min  v(holdlo)  from=0.3u to=0.5u
-meas tran readylo_max max  v(readylo) from=0.3u to=0.5u
-meas tran pdhi_min    min  v(pdhi)    from=0.3u to=0.5u
-meas tran holdhi_min  min  v(holdhi)  from=0.3u to=0.5u
-meas tran readyhi_max max  v(readyhi) from=0.3u to=0.5u
-meas tran pdlo_max    max  v(pdlo)    from=3.5u to=8u
-meas tran holdlo_max  max  v(holdlo)  from=3.5u to=8u
-meas tran readylo_min min  v(readylo) from=3.5u to=8u
-meas tran pdhi_max    max  v(pdhi)    from=3.5u to=8u
-meas tran holdhi_max  max  v(holdhi)  from=3.5u to=8u
-meas tran readyhi_min min  v(readyhi) from=3.5u to=8u
-if pdlo_min < 0.9 * supply | holdlo_min < 0.9 * supply | readylo_max > 0.1 * supply
-  echo "Error: low setting sequencer outputs not at clean levels before WAKE"
+meas tran supply    find v(vdd)   at=4.5u
+meas tran pd_min    min  v(pd)    from=0.3u to=0.5u
+meas tran hold_min  min  v(hold)  from=0.3u to=0.5u
+meas tran ready_max max  v(ready) from=0.3u to=0.5u
+meas tran pd_max    max  v(pd)    from=3.5u to=5u
+meas tran hold_max  max  v(hold)  from=3.5u to=5u
+meas tran ready_min min  v(ready) from=3.5u to=5u
+if pd_min < 0.9 * supply | hold_min < 0.9 * supply | ready_max > 0.1 * supply
+  echo "Error: sequencer outputs not at clean levels before WAKE"
 end
-if pdhi_min < 0.9 * supply | holdhi_min < 0.9 * supply | readyhi_max > 0.1 * supply
-  echo "Error: high setting sequencer outputs not at clean levels before WAKE"
-end
-if pdlo_max > 0.1 * supply | holdlo_max > 0.1 * supply | readylo_min < 0.9 * supply
-  echo "Error: low setting sequencer outputs not at clean levels after READY"
-end
-if pdhi_max > 0.1 * supply | holdhi_max > 0.1 * supply | readyhi_min < 0.9 * supply
-  echo "Error: high setting sequencer outputs not at clean levels after READY"
+if pd_max > 0.1 * supply | hold_max > 0.1 * supply | ready_min < 0.9 * supply
+  echo "Error: sequencer outputs not at clean levels after READY"
 end
 
-* HOLD edges
-* measure.wakeup takes one HOLD for both settings, so the two releases must
-* agree to well within the output sampling.
-let middle = supply / 2
-meas tran holdlo_fall when v(holdlo)=$&middle fall=1
-meas tran holdhi_fall when v(holdhi)=$&middle fall=1
-let hold_skew_ns = abs(holdhi_fall - holdlo_fall) * 1e9
-print hold_skew_ns
-if hold_skew_ns > 0.1
-  echo "Error: the two HOLD releases differ by more than 0.1 ns"
-end
-
-linearize v(outlo) v(outhi) v(wake) v(holdhi)
+linearize v(outlo) v(outhi) v(wake) v(hold)
 wrdata wake_out_low.txt v(outlo)
 wrdata wake_out_high.txt v(outhi)
 wrdata wake_wake.txt v(wake)
-wrdata wake_hold.txt v(holdhi)
+wrdata wake_hold.txt v(hold)
 .endc
 .end

@@ -28,11 +28,13 @@ module hpf_seq #(
     // Clock gate
     // ------------------------------------------------------------------------
 
-    // WAKE alone enables the gate. A count can only run while WAKE is high,
-    // because WAKE low clears it, so every flop below is unclocked in
-    // power-down and only the gate's own clock pin toggles.
+    // WAKE enables the gate until READY. A count can only run while WAKE is
+    // high, because WAKE low clears it, so every flop below is unclocked in
+    // power-down and once awake, and only the gate's own clock pin toggles
+    // where the filter is working. READY low opens the gate again only
+    // after WAKE low has cleared it.
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
-        .GATE (wake),
+        .GATE (wake & ~ready),
         .CLK  (clk),
         .GCLK (gated_clk)
     );

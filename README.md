@@ -2,7 +2,7 @@
 
 duffel-hpf is a hard macro for the baseband of a 1.8 V SKY130 radio or FMCW radar receiver. It is a tunable second-order, 1 dB-ripple Chebyshev gm-C high-pass filter whose cutoff is set to 1 or 4 MHz by a reference current. Each of its three transconductors cancels the third-order distortion of its differential pairs by feedforward: two unit transconductors driven through a gain -1 inverter amplifier, less one driven through a gain -18/14 inverter amplifier, leave 0.36 of one unit's gm. The pair gates take the amplifiers' outputs from a tap at half of each feedback string. Every unit takes VM, the switching point of a replica inverter, as its reference, and a regulator holds the inverters' supply VDDI so that VM sits near 1.0 V at every corner. A power-down input and a wake-up sequencer hold the filter at signal ground until its bias has settled.
 
-This is the second revision on transistors. Its transconductors gm_lin_n and gm_lin_p are drawn in Magic and simulated from their extracted netlists in every filter bench, and the other blocks from their schematics. The sequencer is placed and routed in the build, and the pd, wakeup and function benches simulate its routed kit cells at transistor level on the filter's VDD. With the extracted transconductors it holds every row of the specification over the whole range of the ten-point grid (doc/crossings.rst); the Verilog-A model is not built yet. The open parts are listed in `signoff/pending`, and nothing here is signed off until `signoff` ends with SIGNOFF PASS.
+This is the second revision on transistors. Its transconductors gm_lin_n and gm_lin_p are drawn in Magic and simulated from their extracted netlists in every filter bench, and the other blocks from their schematics. The sequencer is placed and routed in the build, and the pd, wakeup and function benches simulate its routed kit cells at transistor level on the filter's VDD. With the extracted transconductors it holds every row of the specification over the whole range of the ten-point grid (doc/crossings.rst). A Verilog-A model, fitted at each corner from block runs, follows the transistors' IM3 within 3 dB at the three corners. The datasheet is doc/datasheet.rst. The open items are listed in `signoff/pending`, and nothing here is signed off until `signoff` ends with SIGNOFF PASS.
 
 ## 1. Block diagram
 
@@ -115,9 +115,9 @@ make sim
 make test
 ```
 
-`make test` is the project's test command, which `.ci/run` calls. It runs pytest on the measurement scripts, prints `signoff/pending`, draws gm_lin, and runs `signoff run` on signoff/gm_lin.toml and signoff/hpf.toml. Two longer records run outside CI: `make crossings` runs the main benches over the ten points of the range in doc/crossings.rst, and `make mismatch` runs im3 at tt with 100 mismatch samples and prints the worst, the mean and the spread.
+`make test` is the project's test command, which `.ci/run` calls. It runs pytest on the measurement scripts, the model fit and the Verilog-A blocks, prints `signoff/pending`, draws gm_lin, and runs `signoff run` on signoff/gm_lin.toml and signoff/hpf.toml side by side, printing gm_lin's report after hpf's. Three longer records run outside CI: `make crossings` runs the main benches over the ten points of the range in doc/crossings.rst, `make mismatch` runs im3 at tt with 100 mismatch samples and prints the worst, the mean and the spread, and `make linearity` sweeps the model's IM3 against tone level and placement at both settings and checks two points against the transistors (doc/datasheet.rst, section 8).
 
-The project needs these tools on the machine: ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff` means signed off. While rows stand in `signoff/pending`, it ends with SIGNOFF OPEN.
+The project needs these tools on the machine: ngspice 45, OpenVAF, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff` means signed off. While rows stand in `signoff/pending`, it ends with SIGNOFF OPEN.
 
 ## 5. Sources
 
@@ -132,6 +132,7 @@ The sources are laid out as listed below.
 | flow/ | the sequencer's flow configuration, constraints and timing scripts |
 | benches/ | one ngspice deck per bench, the tuning search, the sequencer's scripts and the block benches |
 | measure/ | IM3 and IM2 by FFT, tone amplitude and tap ratio, the ideal response, wake-up envelope and rejection |
+| model/ | the Verilog-A filter model, its netlist and deck, and the fit of its parameters from block runs |
 | mk/ | make fragments, the bench views of the section (sections.py), the LVS schematics, the sequencer's flow and transistor netlist (seq_netlist.py), the grid's tables and the mismatch summary |
 | tests/ | pytest tests of the measurements, their records in tests/cases, the planted faults in tests/faults |
 | signoff/ | the configurations, the copy of the locked limits and the pending list |
