@@ -65,6 +65,19 @@ if pd_max > 0.1 * supply | hold_max > 0.1 * supply | ready_min < 0.9 * supply
   echo "Error: sequencer outputs not at clean levels after READY"
 end
 
+* settle count, 20 clock periods of 100 ns from PD to HOLD
+* The kit cells switch in tens of picoseconds, and a step that passes over
+* a clock edge and the flops' new data at once skips a count; such a run
+* fails here rather than wake the filter early.
+let middle = supply / 2
+meas tran pd_fall   when v(pd)=$&middle   fall=1
+meas tran hold_fall when v(hold)=$&middle fall=1
+let settle_cycles = (hold_fall - pd_fall) / 100e-9
+print settle_cycles
+if abs(settle_cycles - 20) > 0.05
+  echo "Error: HOLD not released 20 clock periods after PD"
+end
+
 linearize v(src) v(out)
 wrdata function_src.txt v(src)
 wrdata function_out.txt v(out)

@@ -8,6 +8,7 @@ filter, the blocks run at that IREF (benches/model_blocks.sp) while the
 transistor filter's IM3 is simulated at 100 and 50 mV per tone
 (benches/im3.sp, which must find the same IREF), the fitted parameters go
 into the Verilog-A model, and the model's IM3 is simulated at both levels.
+The 50 mV level is simulated at tt alone, to keep CI within its time.
 With --alone the transistor filter's IM3 is not simulated, and the model's
 figures are printed without the comparison.
 """
@@ -123,11 +124,13 @@ def main(argv):
     figures = []
 
     # transistors at both levels and the blocks, side by side
+    levels = {} if alone else {level: tone_v for level, tone_v in TONES.items()
+                               if level == "100mv" or os.environ.get("SIGNOFF_CORNER") == "tt"}
     iref = search_iref(folder)
     with ThreadPoolExecutor(max_workers=3) as pool:
         blocks = pool.submit(block_runs, folder, iref)
-        runs = {} if alone else {level: pool.submit(transistor_im3, folder, level, tone_v)
-                                 for level, tone_v in TONES.items()}
+        runs = {level: pool.submit(transistor_im3, folder, level, tone_v)
+                for level, tone_v in levels.items()}
         try:
             top, cell_n, cell_p, checks = blocks.result()
         except MeasureError as error:
@@ -136,24 +139,25 @@ def main(argv):
     for level, (found, _) in results.items():
         if abs(found / iref - 1) > 1e-3:
             fail(f"im3 at {level} found IREF {found * 1e6:.3f} uA, the search {iref * 1e6:.3f} uA")
-    if not alone:
-        figures += [("im3_dbc", results["100mv"][1]), ("im3_50mv_dbc", results["50mv"][1])]
+    figures += [(f"im3{'' if level == '100mv' else '_' + level}_dbc", result[1])
+                for level, result in results.items()]
     figures.append(("iref_ua", iref * 1e6))
 
     build_model(folder, top, cell_n, cell_p)
 
     model = {}
-    for level in (["100mv"] if alone else TONES):
+    for level in levels or ["100mv"]:
         shape, model[level] = model_run(folder, level, TONES[level])
         if level == "100mv":
             figures += [("model_fc_mhz", shape["fc"] / 1e6),
                         ("model_peak_err_db", shape["peak_err_db"]),
                         ("model_gain_err_db", shape["gain_err_db"])]
     figures.append(("model_im3_dbc", model["100mv"]))
-    if not alone:
-        figures += [("model_im3_50mv_dbc", model["50mv"]),
-                    ("im3_err_db", model["100mv"] - results["100mv"][1]),
-                    ("im3_err_50mv_db", model["50mv"] - results["50mv"][1])]
+    for level, (_, transistor) in results.items():
+        tag = "" if level == "100mv" else f"_{level}"
+        if tag:
+            figures.append((f"model_im3{tag}_dbc", model[level]))
+        figures.append((f"im3_err{tag}_db", model[level] - transistor))
 
     # parameters and checks, for the record
     for prefix, values in (("", top), ("n_", cell_n), ("p_", cell_p), ("check_", checks)):

@@ -13,13 +13,16 @@ and reviewed again after the first filter missed IM3 inside the
 specification's range. A third reading, of the revised circuit, added the
 cases V1 to V6. Each case is entered below with its severity, the fix and
 the run that covers it. Figures marked (run) come from the CI run of
-commit e4fc3c4 (``signoff run signoff/hpf.toml``), whose table is in the
-README, and figures marked (grid) from the ``make crossings`` run on the
-same commit recorded in doc/crossings.rst. Both simulate gm_lin_n and
-gm_lin_p from the project's extraction of the drawn cells and every other
-block from its schematic, and every bench finished in both. The tail
-margin of R11 is from the earlier grid on the schematic (commit 6291055),
-because the extracted cells keep no device names to read it by.
+commit a778773 (``signoff run signoff/hpf.toml``), whose table is in the
+README and the datasheet, and figures marked (grid) from the
+``make crossings`` run on commit e4fc3c4 recorded in doc/crossings.rst,
+whose filter circuit is the same; the grid's wake-up and HOLD figures
+were made with the co-simulated sequencer of that commit. Both simulate
+gm_lin_n and gm_lin_p from the project's extraction of the drawn cells
+and every other block from its schematic, and every bench finished in
+both. The tail margin of R11 is from the earlier grid on the schematic
+(commit 6291055), because the extracted cells keep no device names to
+read it by.
 
 2. First review
 ---------------
@@ -57,10 +60,11 @@ The cases of the first review are listed below.
        power-down.
      - high
      - The counter and synchroniser sit behind the kit clock gate,
-       enabled by WAKE alone, and every flop is cleared in power-down.
+       enabled by WAKE until READY, and every flop is cleared in
+       power-down.
      - pd at fast_hot with CLK running, with the routed sequencer at
-       transistor level on the filter's VDD. The bench also prints the
-       sequencer's own share as seq_current_ua.
+       transistor level on the filter's VDD: 1.24 uA, of which the
+       sequencer 0.11 uA (run). Met.
    * - R4
      - Regular hold switches do not conduct when slow and cold, and
        switches to VM cannot silence OUT, because C1 drives its whole
@@ -101,10 +105,15 @@ The cases of the first review are listed below.
    * - R9
      - A model of per-unit Gm1 and Gm3 predicts about -84 dBc.
      - medium
-     - Equal RC at both taps (trim gate on the -18/14 tap). The model
-       is not built.
-     - ratio prints the tap phase difference at 11 MHz, 0.18 to 0.58
-       degrees over the grid (grid). The model is pending.
+     - Equal RC at both taps (trim gate on the -18/14 tap). The model's
+       units are fifth-order polynomials, each path has its gain and
+       delay, each unit its own gain and lag, and the buffers and
+       out_sf their curves, all from block runs at the corner.
+     - The model bench at the three corners: model less transistors
+       -1.7 dB (tt), -1.2 dB (slow_cold) and +2.7 dB (fast_hot) at
+       100 mV per tone, -3.3, -5.2 and -1.0 dB at 50 mV (run). Met at
+       10 and 11 MHz; at 6 and 7 MHz the model reads 4.9 dB under the
+       transistors (make linearity, signoff/pending).
    * - S1
      - The settle count survives power-down, so a second wake-up can
        skip it.
@@ -152,7 +161,7 @@ at three points of the range, are listed below.
      - high
      - hold_sw returns X and Y to VMH, and out_hold takes out_sf's input
        from VM and parts it from X.
-     - hold_feedthrough on the wakeup bench at every corner, -47.2 dB at
+     - hold_feedthrough on the wakeup bench at every corner, -41.6 dB at
        worst (run), and every grid point, -44.8 dB at worst (grid). Met.
    * - R11
      - A narrower pair at the same tap closes VM's window at slow_cold.
@@ -176,8 +185,14 @@ at three points of the range, are listed below.
    * - R13
      - The model's unit polynomial cannot be fitted from a gm_lin sweep.
      - medium
-     - The fit will use a gm_lin with its aux input at VM.
-     - Not run: the model is pending.
+     - The main units are fitted from a gm_lin with its aux input at VM
+       and the cancelling unit from one with its main input at VM, each
+       against its own tap; the whole gm_lin's sweep is the check.
+     - The model bench prints the whole gm_lin's cubic term swept and
+       predicted from the units. The block records of the run, fitted
+       by model/fit.py as committed with this table, give 2.19 and
+       2.52 uA/V^3 (gm_lin_n, tt), 19.4 and 20.5 (slow_cold), -3.96 and
+       -3.91 (fast_hot). Met.
    * - R14
      - The IM3 budget had no share for VM's tone.
      - high

@@ -193,6 +193,7 @@ def cell_parameters(dc, ac, suffix):
     gain_main, delay_main = delay(get("tap1"))
     gain_canc, delay_canc = delay(get("tapc"))
     main, canc = unit_polynomials(dc)
+    swept3, predicted3 = whole_check(dc, main, canc)
 
     # Each unit's gain and lag at AC_HZ against its own tap. The DC curve
     # keeps its shape and takes the AC gain, as the followers do.
@@ -209,7 +210,6 @@ def cell_parameters(dc, ac, suffix):
         + canc[0] * gain_canc * np.exp(-1j * w * (delay_canc + lag_canc)))
     measured = get("gm")
 
-    swept3, predicted3 = whole_check(dc, main, canc)
     parameters = {"b1": buffer[0], "b2": buffer[1], "b3": buffer[2], "tb": buffer_delay,
                   "a1": gain_main, "t1": delay_main, "ac": gain_canc, "tc": delay_canc,
                   "tum": lag_main, "tuc": lag_canc, "go": ac[f"go_{suffix}"], "co": ac[f"co_{suffix}"]}

@@ -47,3 +47,4 @@ every row are those of the sign-off run in the README.
    pex_merge_mismatch
    gain_4mhz_damping_delay
    model_fit
+   seq_count_timestep

@@ -58,7 +58,7 @@ The sequencer `hpf_seq` (rtl/hpf_seq.sv) has the ports below.
 
 ## 3. Results
 
-The table gives the rows of the specification with their limits, their figures at tt and at the worst corner or grid point, and their state. The corner figures come from the CI run of commit 352c31c in a fresh clone with an empty HOME on 2026-12-24 (`.ci/run`, 1,404 s or 23.4 minutes on 8 cores, 19:02 to 19:25 UTC), with gm_lin_n and gm_lin_p from the project's extraction of the drawn cells and every other block from its schematic. It ended SIGNOFF OPEN for signoff/hpf.toml, with model_im3 the only open item, and SIGNOFF PASS for signoff/gm_lin.toml. signoff labels every figure of this configuration "on the schematic", because its kind judges no layout, but the gm_lin cells in its benches are the extracted ones. The grid figures come from `make crossings` on commit e4fc3c4, whose circuit is the same (doc/crossings.rst). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low).
+The table gives the rows of the specification and of the project with their limits, their figures at tt and at the worst corner or grid point, and their state; doc/datasheet.rst gives the same table with each figure's view. The corner figures come from the CI run of commit a778773 in a fresh clone with an empty HOME on 2026-12-25 (`.ci/run`, 00:20 to 01:00 UTC), with gm_lin_n and gm_lin_p from the project's extraction of the drawn cells and every other block from its schematic. That run took 2,357 s, over the 30 minutes that CI aims at, because two simulations of an earlier wakeup bench ran beside it on the same 8 cores. It ended SIGNOFF PASS for signoff/hpf.toml and for signoff/gm_lin.toml. signoff labels every figure of the models configuration "on the schematic", because its kind judges no layout, but the gm_lin cells in its benches are the extracted ones. The grid figures come from `make crossings` on commit e4fc3c4, whose filter circuit is the same, with the co-simulated sequencer of that commit (doc/crossings.rst). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low).
 
 | row | limit | tt | worst corner | worst of the ten grid points | state |
 |-----|-------|----|--------------|------------------------------|-------|
@@ -80,31 +80,37 @@ The table gives the rows of the specification with their limits, their figures a
 | gain_4mhz_ss_lv_hot (ss, 1.62 V, 85 C) | -0.5 to 0.5 dB | | +0.497 | | met |
 | noise_stretch (1 MHz setting) | <= 100 uVrms | 465 | 513 (fast_hot) | | stretch, unmet |
 | power (tt) | <= 6 mW | 3.55 | 3.55 | | met |
-| pd_current (fast_hot) | <= 2 uA | | 1.55 | | met |
-| wakeup | <= 5 us | 2.60 | 2.90 (slow_cold) | 2.90 | met |
-| hold_feedthrough | <= -30 dB | -49.9 | -47.2 (fast_hot) | -44.8 (ss, 1.62 V, 85 C) | met |
+| pd_current (fast_hot) | <= 2 uA | | 1.24, of which the routed sequencer 0.11 | | met |
+| wakeup | <= 5 us | 2.70 | 3.00 (fast_hot) | 2.90 (slow_cold) | met |
+| hold_feedthrough | <= -30 dB | -50.1 | -41.6 (slow_cold) | -44.8 (ss, 1.62 V, 85 C) | met |
 | function_typical (tt) | >= 35 dB | 37.5 | 37.5 | | met |
-| function | >= 35 dB | 37.5 | 36.1 (slow_cold) | | met |
+| function | >= 35 dB | 37.5 | 36.2 (slow_cold) | | met |
 | stability | >= 45 deg | 62.8 | 59.5 (fast_hot) | 55.7 (ff, 1.62 V, 85 C) | met |
 | startup | <= 10 us | 1.37 | 1.55 (slow_cold) | | met |
-| model_im3 | -3 to 3 dB | | | | pending, model not built |
+| model_im3 | -3 to 3 dB | -1.66 | +2.71 (fast_hot) | | met |
+| model_im3_own (project) | <= -44 dBc | -63.5 | -55.3 (slow_cold) | | met |
+| model_peak (project, tt) | -0.5 to 0.5 dB | +0.07 | | | met |
 | seq_bench, seq_reset (Icarus) | 0 failures, 0 unknowns | 0, 0 | | | met |
-| seq_setup_slack, seq_hold_slack (routed, 5% derate) | >= 0 ns | 67.4, 0.155 | | | met |
+| seq_setup_slack, seq_hold_slack (routed, 5% derate) | >= 0 ns | 66.6, 0.159 | | | met |
 | seq_violations (routed) | 0 | 0 | | | met |
 
-The drawn cells' own configuration, signoff/gm_lin.toml, ended SIGNOFF PASS in the same CI run: zero DRC errors, an LVS match for both cells, the planted layout fault caught, and the gm_lin bench within its -47 dBc row at the three corners (doc/layout.rst). Both planted circuit faults of signoff/hpf.toml were caught in that run: aux_gain_1 fails amp_ratio and seq_hold_with_pd fails seq_bench. The row gain_4mhz_ss_lv_hot keeps the grid's tightest response point in CI. The noise figure is an estimate from .noise and includes the load section's noise. The stability bench opens the amplifier loops on schematic views of gm_lin, because the drawn cell has no port at the SUM and GATE joint. `make mismatch` ran 100 samples at tt on commit 352c31c with the extracted gm_lin: IM3 -48.8 dBc at worst (sample 88), -59.7 dBc mean, 2.89 dB sigma (doc/crossings.rst).
+The drawn cells' own configuration, signoff/gm_lin.toml, ended SIGNOFF PASS in the same CI run: zero DRC errors, an LVS match for both cells, the planted layout fault caught, and the gm_lin bench within its -47 dBc row at the three corners (doc/layout.rst). The three planted circuit and logic faults of signoff/hpf.toml were caught in that run: aux_gain_1 fails amp_ratio, seq_hold_with_pd fails seq_bench, and mirror_length (the units' mirror at L = 3 um) fails model_peak. The row gain_4mhz_ss_lv_hot keeps the grid's tightest response point in CI. The noise figure is an estimate from .noise and includes the load section's noise. The stability bench opens the amplifier loops on schematic views of gm_lin, because the drawn cell has no port at the SUM and GATE joint. `make mismatch` ran 100 samples at tt on commit 352c31c with the extracted gm_lin: IM3 -48.8 dBc at worst (sample 88), -59.7 dBc mean, 2.89 dB sigma (doc/crossings.rst). The model and `make linearity` are described in doc/datasheet.rst, sections 8 and 10.
 
-The plots below are from the records of the CI run of commit 352c31c, with the extracted gm_lin.
+The plots below are from the records of the CI run of commit a778773, with the extracted gm_lin, and of `make linearity`.
 
 ![response at tt](doc/plots/response_tt.png)
 
-![wake-up at tt](doc/plots/function_tt.png)
+![wake-up at tt](doc/plots/wakeup_tt.png)
+
+![IM3 of the model](doc/plots/im3_model.png)
+
+![function at tt](doc/plots/function_tt.png)
 
 The drawn gm_lin_n is shown below.
 
 ![gm_lin_n layout](doc/plots/gm_lin_layout.png)
 
-Both result plots are made by `python3 doc/plots/plot_results.py build/signoff/hpf/spec` from a run's records, and the layout plot by `make layout-plot`.
+The result plots are made by `python3 doc/plots/plot_results.py build/signoff/hpf/spec build/linearity/linearity.csv` from a run's records, and the layout plot by `make layout-plot`.
 
 ## 4. Use
 
