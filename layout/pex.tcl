@@ -1,5 +1,5 @@
 # ==========================================================================
-#  pex.tcl  --  the project's own extraction of a drawn gm_lin
+#  pex.tcl  --  the project's own extraction of a drawn cell
 # ==========================================================================
 # Run by make (mk/layout.mk) as
 #   CELL=gm_lin_n GDS=... SCHEMATIC=... PEX_OUT=... magic -dnull -noconsole pex.tcl

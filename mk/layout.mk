@@ -1,5 +1,5 @@
 # ------------------------------------------------------------
-# layout.mk  drawn gm_lin, its LVS schematics and the plot
+# layout.mk  drawn cells, their LVS schematics and the plots
 # ------------------------------------------------------------
 
 MAGIC         ?= magic
@@ -8,7 +8,10 @@ MAGIC_RC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_OUT    := build/layout
 LVS_OUT       := build/lvs
 PEX_OUT       := build/pex
-LAYOUT_CELLS  := gm_lin_n gm_lin_p
+# A leaf is drawn once its script layout/CELL.tcl exists.
+LEAF_ALL      := vm_replica buf bias cas_bias vddi_reg out_sf hold_sw out_hold
+LEAF_CELLS    := $(filter $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)),$(LEAF_ALL))
+LAYOUT_CELLS  := gm_lin_n gm_lin_p $(LEAF_CELLS)
 LAYOUT_GDS    := $(addprefix $(LAYOUT_OUT)/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 LVS_NETS      := $(addprefix $(LVS_OUT)/,$(addsuffix .spice,$(LAYOUT_CELLS)))
 PEX_NETS      := $(addprefix $(PEX_OUT)/,$(addsuffix .spice,$(LAYOUT_CELLS)))
@@ -20,15 +23,26 @@ layout: $(LAYOUT_GDS) $(LVS_NETS) $(PEX_NETS)
 layout-plot: $(LAYOUT_PLOT)
 
 # One script draws both polarities; the log keeps Magic's own messages.
-$(LAYOUT_OUT)/gm_lin_%.gds: layout/gm_lin.tcl
+$(LAYOUT_OUT)/gm_lin_%.gds: layout/gm_lin.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	printf 'quit -noprompt\n' | POLARITY=$* LAYOUT_OUT=$(@D) $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) \
 	  layout/gm_lin.tcl > $(@D)/gm_lin_$*.log 2>&1
 	@! grep -Eq '^Error|Error parsing' $(@D)/gm_lin_$*.log || { grep -E '^Error|Error parsing' $(@D)/gm_lin_$*.log; rm -f $@; exit 1; }
 	@test -s $@ || { echo "$@: not written"; exit 1; }
 
-$(LVS_OUT)/%.spice: mk/lvs.py spice/%.spice $(LVS_CHILDREN)
-	python3 mk/lvs.py $* spice $(XSCHEM_OUT) $@
+# A drawn leaf has its own script, which sources the primitives too.
+$(addprefix $(LAYOUT_OUT)/,$(addsuffix .gds,$(LEAF_CELLS))): $(LAYOUT_OUT)/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p $(@D)
+	printf 'quit -noprompt\n' | LAYOUT_OUT=$(@D) $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) \
+	  layout/$*.tcl > $(@D)/$*.log 2>&1
+	@! grep -Eq '^Error|Error parsing' $(@D)/$*.log || { grep -E '^Error|Error parsing' $(@D)/$*.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "$@: not written"; exit 1; }
+
+$(LVS_OUT)/gm_lin_%.spice: mk/lvs.py spice/gm_lin_%.spice $(LVS_CHILDREN)
+	python3 mk/lvs.py gm_lin_$* $@ spice/gm_lin_$*.spice $(LVS_CHILDREN)
+
+$(addprefix $(LVS_OUT)/,$(addsuffix .spice,$(LEAF_CELLS))): $(LVS_OUT)/%.spice: mk/lvs.py $(XSCHEM_OUT)/%.spice
+	python3 mk/lvs.py $* $@ $(XSCHEM_OUT)/$*.spice
 
 # The project's own extraction, which every bench simulates (the cells'
 # extracted key); its .subckt line must carry the schematic's ports in order.

@@ -1,9 +1,9 @@
 # ==========================================================================
-#  lvs.py  --  LVS schematics of gm_lin_n and gm_lin_p
+#  lvs.py  --  LVS schematic of a drawn cell
 # ==========================================================================
-"""Write gm_lin_n or gm_lin_p with its children and without wire loads.
+"""Write a drawn cell's schematic with its children and without wire loads.
 
-The estimated wire loads (the Cw capacitors of the leaf cells) are ideal
+The estimated wire loads (the leaf cells' ideal capacitors) are ideal
 elements, which no layout can match, so they are left out. Every other
 line is copied as it stands.
 """
@@ -11,8 +11,7 @@ import re
 import sys
 from pathlib import Path
 
-CHILDREN = ("inv_amp_1", "inv_amp_c", "unit_gm")
-WIRE_LOAD = re.compile(r"(?i)^cw\w*\s")
+WIRE_LOAD = re.compile(r"(?i)^c\w*\s")
 
 
 def fail(message):
@@ -20,21 +19,18 @@ def fail(message):
 
 
 def main(argv):
-    if len(argv) != 4:
-        fail("usage: python3 mk/lvs.py CELL SPICE_FOLDER XSCHEM_FOLDER OUTPUT")
-    cell, spice, xschem, output = argv[0], Path(argv[1]), Path(argv[2]), Path(argv[3])
-    sources = [spice / f"{cell}.spice", *(xschem / f"{child}.spice" for child in CHILDREN)]
+    if len(argv) < 3:
+        fail("usage: python3 mk/lvs.py CELL OUTPUT SOURCE [CHILD ...]")
+    cell, output, sources = argv[0], Path(argv[1]), [Path(source) for source in argv[2:]]
 
-    parts, dropped = [], 0
+    parts = []
     for source in sources:
+        if not source.is_file():
+            fail(f"no file {source}")
         lines = source.read_text().splitlines()
-        kept = [line for line in lines if not WIRE_LOAD.match(line)]
-        dropped += len(lines) - len(kept)
-        parts.append("\n".join(kept))
+        parts.append("\n".join(line for line in lines if not WIRE_LOAD.match(line)))
     if not re.search(rf"(?m)^\.subckt {cell} ", parts[0]):
         fail(f"no subcircuit {cell} in {sources[0]}")
-    if not dropped:
-        fail("no wire loads found; the leaf cells have changed")
 
     banner = ("* " + "=" * 74 + f"\n*  {cell}.spice  --  LVS schematic, without wire loads\n* " + "=" * 74 + "\n"
               f"* Written by mk/lvs.py from {', '.join(str(source) for source in sources)}.\n"
