@@ -23,18 +23,22 @@ sim: all
 # --------------------------------------------------------------------------
 #  Tests and sign-off
 # --------------------------------------------------------------------------
-# The two configurations run side by side, as the drawn cells' own runs
-# would otherwise add their minutes to CI; gm_lin's report follows hpf's.
+# Every configuration in signoff/ runs, the drawn cells' own ones side by
+# side with the filter's, as they would otherwise add their minutes to CI;
+# their reports follow the filter's.
+CONFIGS := $(filter-out %.limits.toml signoff/hpf.toml,$(wildcard signoff/*.toml))
+
 test: all
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@mkdir -p build
-	@$(SIGNOFF) run signoff/gm_lin.toml > build/signoff_gm_lin.log 2>&1 & gm_lin=$$!; \
-	  $(SIGNOFF) run signoff/hpf.toml; hpf=$$?; \
-	  wait $$gm_lin; gm=$$?; \
-	  echo "signoff run signoff/gm_lin.toml"; cat build/signoff_gm_lin.log; \
-	  test $$hpf -eq 0 && test $$gm -eq 0
+	@jobs=""; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	    $(SIGNOFF) run $$config -j 2 > build/signoff_$$name.log 2>&1 & jobs="$$jobs $$!:$$config"; done; \
+	  $(SIGNOFF) run signoff/hpf.toml; status=$$?; \
+	  for job in $$jobs; do config=$${job#*:}; wait $${job%%:*} || status=1; \
+	    echo "signoff run $$config"; cat build/signoff_$$(basename $$config .toml).log; done; \
+	  exit $$status
 
 # --------------------------------------------------------------------------
 #  Crossings, outside CI

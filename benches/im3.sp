@@ -37,14 +37,30 @@ cl      outl 0 0.5p
 set num_threads=1
 
 * cutoff search, 4 MHz
-* 8 to 250 uA spans the range's 14 to 149 uA with room for mismatch, and
-* 13 halvings leave 0.04% in IREF
-set lo = 8e-6
-set hi = 250e-6
-repeat 13
-  let mid = sqrt($lo * $hi)
-  set mid = "$&mid"
-  alterparam iref = $mid
+* fc follows IREF nearly as a power law, so a secant on ln fc against
+* ln IREF from two starting points leaves under 0.01% in fc after six
+* runs; IREF stays within 8 to 250 uA
+unset ya yb
+set ia = 70e-6
+set ib = 115e-6
+repeat 6
+  set cur = $ia
+  if $?ya
+    set cur = $ib
+  end
+  if $?yb
+    let dy = $yb - $ya
+    let inew = $ib
+    if abs(dy) gt 1e-9
+      let inew = exp(ln($ib) - $yb * (ln($ib) - ln($ia)) / dy)
+    end
+    let inew = inew * (inew ge 8e-6) * (inew le 250e-6) + 8e-6 * (inew lt 8e-6) + 250e-6 * (inew gt 250e-6)
+    set ia = $ib
+    set ya = $yb
+    set ib = "$&inew"
+    set cur = $ib
+  end
+  alterparam iref = $cur
   reset
   ac dec 40 1e4 3e7
   let gain = vdb(out)
@@ -52,14 +68,20 @@ repeat 13
   let fc = 0
   meas ac pk max gain
   meas ac fc when gain=pk-1 cross=1
-  if fc < 4e6
-    set lo = $mid
+  let y = ln(fc / 4e6)
+  if $?ya
+    set yb = "$&y"
   else
-    set hi = $mid
+    set ya = "$&y"
   end
   destroy all
 end
-let best = sqrt($lo * $hi)
+let dy = $yb - $ya
+let best = $ib
+if abs(dy) gt 1e-9
+  let best = exp(ln($ib) - $yb * (ln($ib) - ln($ia)) / dy)
+end
+let best = best * (best ge 8e-6) * (best le 250e-6) + 8e-6 * (best lt 8e-6) + 250e-6 * (best gt 250e-6)
 set best = "$&best"
 alterparam iref = $best
 reset

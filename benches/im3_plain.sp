@@ -53,13 +53,31 @@ clb     outlb 0 0.5p
 set num_threads=1
 
 * linearized filter: cutoff search, 4 MHz
-set lo = 1e-6
-set hi = 400e-6
-repeat 18
-  let mid = sqrt($lo * $hi)
-  set mid = "$&mid"
-  alterparam iref_lin = $mid
-  alterparam iref_load = $mid
+* fc follows IREF nearly as a power law, so a secant on ln fc against
+* ln IREF from two starting points leaves under 0.01% in fc after six
+* runs; IREF stays within 1 to 400 uA
+unset ya yb
+set ia = 70e-6
+set ib = 115e-6
+repeat 6
+  set cur = $ia
+  if $?ya
+    set cur = $ib
+  end
+  if $?yb
+    let dy = $yb - $ya
+    let inew = $ib
+    if abs(dy) gt 1e-9
+      let inew = exp(ln($ib) - $yb * (ln($ib) - ln($ia)) / dy)
+    end
+    let inew = inew * (inew ge 1e-6) * (inew le 400e-6) + 1e-6 * (inew lt 1e-6) + 400e-6 * (inew gt 400e-6)
+    set ia = $ib
+    set ya = $yb
+    set ib = "$&inew"
+    set cur = $ib
+  end
+  alterparam iref_lin = $cur
+  alterparam iref_load = $cur
   reset
   ac dec 40 1e4 3e7
   let gain = vdb(outa)
@@ -67,14 +85,20 @@ repeat 18
   let fc = 0
   meas ac pk max gain
   meas ac fc when gain=pk-1 cross=1
-  if fc < 4e6
-    set lo = $mid
+  let y = ln(fc / 4e6)
+  if $?ya
+    set yb = "$&y"
   else
-    set hi = $mid
+    set ya = "$&y"
   end
   destroy all
 end
-let best = sqrt($lo * $hi)
+let dy = $yb - $ya
+let best = $ib
+if abs(dy) gt 1e-9
+  let best = exp(ln($ib) - $yb * (ln($ib) - ln($ia)) / dy)
+end
+let best = best * (best ge 1e-6) * (best le 400e-6) + 1e-6 * (best lt 1e-6) + 400e-6 * (best gt 400e-6)
 set best = "$&best"
 alterparam iref_lin = $best
 alterparam iref_load = $best
@@ -89,12 +113,30 @@ wrdata im3_lin.txt v(outa)
 destroy all
 
 * plain filter: cutoff search, 4 MHz
-set lo = 1e-6
-set hi = 400e-6
-repeat 18
-  let mid = sqrt($lo * $hi)
-  set mid = "$&mid"
-  alterparam iref_plain = $mid
+* fc follows IREF nearly as a power law, so a secant on ln fc against
+* ln IREF from two starting points leaves under 0.01% in fc after six
+* runs; IREF stays within 1 to 400 uA
+unset ya yb
+set ia = 20e-6
+set ib = 35e-6
+repeat 6
+  set cur = $ia
+  if $?ya
+    set cur = $ib
+  end
+  if $?yb
+    let dy = $yb - $ya
+    let inew = $ib
+    if abs(dy) gt 1e-9
+      let inew = exp(ln($ib) - $yb * (ln($ib) - ln($ia)) / dy)
+    end
+    let inew = inew * (inew ge 1e-6) * (inew le 400e-6) + 1e-6 * (inew lt 1e-6) + 400e-6 * (inew gt 400e-6)
+    set ia = $ib
+    set ya = $yb
+    set ib = "$&inew"
+    set cur = $ib
+  end
+  alterparam iref_plain = $cur
   reset
   ac dec 40 1e4 3e7
   let gain = vdb(outb)
@@ -102,14 +144,20 @@ repeat 18
   let fc = 0
   meas ac pk max gain
   meas ac fc when gain=pk-1 cross=1
-  if fc < 4e6
-    set lo = $mid
+  let y = ln(fc / 4e6)
+  if $?ya
+    set yb = "$&y"
   else
-    set hi = $mid
+    set ya = "$&y"
   end
   destroy all
 end
-let best = sqrt($lo * $hi)
+let dy = $yb - $ya
+let best = $ib
+if abs(dy) gt 1e-9
+  let best = exp(ln($ib) - $yb * (ln($ib) - ln($ia)) / dy)
+end
+let best = best * (best ge 1e-6) * (best le 400e-6) + 1e-6 * (best lt 1e-6) + 400e-6 * (best gt 400e-6)
 set best = "$&best"
 alterparam iref_plain = $best
 reset

@@ -36,9 +36,18 @@ SETTINGS = {"low": 1e6, "high": 4e6}
 F1, F2, WINDOW = 10e6, 11e6, 2e-6
 
 
-def transistor_im3(folder, label, tone_v, f1=F1, f2=F2):
-    """IM3 of the transistor filter at the 4 MHz setting, and its IREF."""
+def transistor_im3(folder, label, tone_v, f1=F1, f2=F2, setting="high"):
+    """IM3 of the transistor filter at a setting, and its IREF."""
     text = deck_text(ROOT / "benches" / "im3.sp", f"im3 {label}")
+    if setting == "low":
+        # the 1 MHz search starts where its IREF lies
+        for old, new in (("fc / 4e6", "fc / 1e6"), ("set ia = 70e-6", "set ia = 16e-6"),
+                         ("set ib = 115e-6", "set ib = 26e-6")):
+            if text.count(old) != 1:
+                fail(f"benches/im3.sp has no '{old}' in its search")
+            text = text.replace(old, new)
+    elif setting != "high":
+        fail(f"no setting {setting}")
     for old, new in (("10e6", f1), ("11e6", f2)):
         tone = f"sin(0 0.1 {old})"
         if text.count(tone) != 1:

@@ -1,6 +1,6 @@
 * search: reference current for a cutoff, for the benches with the sequencer
 * ==========================================================================
-*  search.sp  --  IREF bisection on the filter and its load
+*  search.sp  --  IREF search on the filter and its load
 * ==========================================================================
 * The sequencer holds the filter in power-down at the operating point, so
 * the benches that carry it find their IREF in this deck first, with PD and
@@ -35,14 +35,35 @@ cl      outl 0 0.5p
 
 .control
 set num_threads=1
-* 8 to 250 uA spans the range's 14 to 149 uA with room for mismatch, and
-* 13 halvings leave 0.04% in IREF
-set lo = 8e-6
-set hi = 250e-6
-repeat 13
-  let mid = sqrt($lo * $hi)
-  set mid = "$&mid"
-  alterparam iref = $mid
+* fc follows IREF nearly as a power law, so a secant on ln fc against
+* ln IREF from two starting points leaves under 0.01% in fc after six
+* runs; IREF stays within 8 to 250 uA
+unset ya yb
+if TARGET_HZ < 2e6
+  set ia = 16e-6
+  set ib = 26e-6
+else
+  set ia = 70e-6
+  set ib = 115e-6
+end
+repeat 6
+  set cur = $ia
+  if $?ya
+    set cur = $ib
+  end
+  if $?yb
+    let dy = $yb - $ya
+    let inew = $ib
+    if abs(dy) gt 1e-9
+      let inew = exp(ln($ib) - $yb * (ln($ib) - ln($ia)) / dy)
+    end
+    let inew = inew * (inew ge 8e-6) * (inew le 250e-6) + 8e-6 * (inew lt 8e-6) + 250e-6 * (inew gt 250e-6)
+    set ia = $ib
+    set ya = $yb
+    set ib = "$&inew"
+    set cur = $ib
+  end
+  alterparam iref = $cur
   reset
   ac dec 40 1e4 3e7
   let gain = vdb(out)
@@ -50,14 +71,20 @@ repeat 13
   let fc = 0
   meas ac pk max gain
   meas ac fc when gain=pk-1 cross=1
-  if fc < TARGET_HZ
-    set lo = $mid
+  let y = ln(fc / TARGET_HZ)
+  if $?ya
+    set yb = "$&y"
   else
-    set hi = $mid
+    set ya = "$&y"
   end
   destroy all
 end
-let iref_found = sqrt($lo * $hi)
+let dy = $yb - $ya
+let iref_found = $ib
+if abs(dy) gt 1e-9
+  let iref_found = exp(ln($ib) - $yb * (ln($ib) - ln($ia)) / dy)
+end
+let iref_found = iref_found * (iref_found ge 8e-6) * (iref_found le 250e-6) + 8e-6 * (iref_found lt 8e-6) + 250e-6 * (iref_found gt 250e-6)
 print iref_found
 .endc
 .end

@@ -48,3 +48,4 @@ every row are those of the sign-off run in the README.
    gain_4mhz_damping_delay
    model_fit
    seq_count_timestep
+   stopband_shape
