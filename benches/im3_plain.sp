@@ -106,11 +106,6 @@ reset
 let iref_linearized_ua = $best * 1e6
 print iref_linearized_ua
 
-* two tones, 2 us to settle and a 2 us window
-tran 0.5n 4u 0 0.5n
-linearize v(outa)
-wrdata im3_lin.txt v(outa)
-destroy all
 
 * plain filter: cutoff search, 4 MHz
 * fc follows IREF nearly as a power law, so a secant on ln fc against
@@ -165,8 +160,10 @@ let iref_plain_ua = $best * 1e6
 print iref_plain_ua
 
 * two tones, 2 us to settle and a 2 us window
+* Both filters share the source, so one transient gives both records.
 tran 0.5n 4u 0 0.5n
-linearize v(outb)
+linearize v(outa) v(outb)
+wrdata im3_lin.txt v(outa)
 wrdata im3_plain.txt v(outb)
 destroy all
 

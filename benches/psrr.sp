@@ -88,6 +88,13 @@ reset
 let iref_ua = $best * 1e6
 print iref_ua
 
+* regulator headroom
+op
+let vddi_v = v(xdut.vddi)
+let vm_v = v(xdut.vm)
+print vddi_v vm_v
+destroy all
+
 * input to output
 ac dec 40 5e4 2e7
 let in_out = vdb(out)

@@ -385,10 +385,10 @@ same 2 us window.
 ``make linearity`` sweeps the model's IM3 against tone level (25 to
 200 mV per tone, at 10 and 11 MHz) and against tone placement (100 mV
 per tone, the upper tone 1 MHz above the lower) at both settings, at tt,
-and simulates two of its points on the transistors. Its table, listed
-below, comes from ``make linearity`` on the sources committed with this
-datasheet, at tt (2026-12-25); the 10 MHz, 100 mV point appears in both
-sweeps.
+and simulates three of its points on the transistors. Its table, listed
+below, comes from ``make linearity`` on commit 7f9f531 at tt
+(2026-12-25), with the extracted gm_lin and every other block from its
+schematic; the 10 MHz, 100 mV point appears in both sweeps.
 
 =======  ===========  ==========  ===========  ================
 setting  level (mV)   lower tone  model (dBc)  transistors (dBc)
@@ -399,34 +399,37 @@ setting  level (mV)   lower tone  model (dBc)  transistors (dBc)
 1 MHz    100          10          -66.932      -
 1 MHz    150          10          -52.705      -
 1 MHz    200          10          -42.847      -
-1 MHz    100          2           -37.918      -
+1 MHz    100          2           -37.918      -32.123
 1 MHz    100          3           -51.510      -
 1 MHz    100          5           -59.512      -
 1 MHz    100          10          -66.932      -
 1 MHz    100          15          -70.378      -
 1 MHz    100          20          -72.470      -
-4 MHz    25           10          -86.225      -
-4 MHz    50           10          -75.431      -
+4 MHz    25           10          -86.226      -
+4 MHz    50           10          -75.432      -
 4 MHz    100          10          -63.510      -
 4 MHz    150          10          -49.245      -
-4 MHz    200          10          -38.874      -36.919
+4 MHz    200          10          -38.874      -36.918
 4 MHz    100          6           -59.276      -54.360
 4 MHz    100          8           -61.868      -
 4 MHz    100          10          -63.510      -
-4 MHz    100          12          -64.563      -
+4 MHz    100          12          -64.564      -
 4 MHz    100          15          -65.632      -
-4 MHz    100          20          -66.923      -
+4 MHz    100          20          -66.924      -
 =======  ===========  ==========  ===========  ================
 
 The model reads under the transistors at every point where both were
 run: by 3.3, 1.7 and 2.0 dB at 50, 100 and 200 mV with tones at 10 and
-11 MHz (section 10 and the table above), and by 4.9 dB with 100 mV tones
-at 6 and 7 MHz, beyond the 3 dB that its row allows at 10 and 11 MHz.
-That miss is listed in signoff/pending. At the 1 MHz setting the model's
-IM3 grows toward the band edge, to -37.9 dBc with tones at 2 and 3 MHz,
-where Y, the band-pass node, swings more. No row of the specification
-holds that point, the transistors were not run at it, and it is listed
-in signoff/pending too.
+11 MHz (section 10 and the table above), by 4.9 dB with 100 mV tones at
+6 and 7 MHz, and by 5.8 dB at the 1 MHz setting with 100 mV tones at 2
+and 3 MHz, beyond the 3 dB that its row allows at 10 and 11 MHz. At the
+1 MHz setting IM3 grows toward the band edge, where Y, the band-pass
+node, swings more, and the transistors read -32.1 dBc with tones at 2
+and 3 MHz. The 1 MHz setting runs each unit at about a fifth of the
+4 MHz setting's tail current (IREF 20 against 92 uA at tt), so its
+linearity in band is well short of the 4 MHz setting's. No row of the
+specification holds these points, and both misses of the model are
+listed in signoff/pending.
 
 9. Noise
 --------
@@ -519,7 +522,49 @@ The points below are needed to place the macro in a receiver.
   whatever IN does, with the feedthrough of section 5.
 - VM, VMH and VDDI are internal and must not be loaded.
 
-12. Not verified
+12. Supply rejection
+--------------------
+
+The psrr bench drives the section's own VDD with a small signal at the
+4 MHz setting, with the load section and the IREF mirror on quiet supplies
+of their own, and prints the gain from VDD to OUT beside the gain from IN
+to OUT. The table below lists both, with their difference, from
+``signoff sim signoff/hpf.toml psrr`` at each corner on commit 7f9f531
+(extracted gm_lin, every other block from its schematic). No row applies
+to them yet.
+
+===========  ======  ===========  ===========  ==========
+corner       f (MHz) IN to OUT    VDD to OUT   difference
+                     (dB)         (dB)         (dB)
+===========  ======  ===========  ===========  ==========
+tt           0.1     -58.9        -18.2        -40.7
+tt           1       -20.8        -12.5        -8.3
+tt           4       -0.04        -6.9         6.8
+tt           10      +0.81        -22.9        23.7
+slow_cold    0.1     -56.9        -3.7         -53.2
+slow_cold    1       -19.6        -3.3         -16.2
+slow_cold    4       -0.06        -6.9         6.8
+slow_cold    10      +0.86        -20.3        21.2
+fast_hot     0.1     -60.1        -17.5        -42.6
+fast_hot     1       -21.9        -12.6        -9.2
+fast_hot     4       +0.22        -6.9         7.1
+fast_hot     10      +0.89        -24.5        25.4
+===========  ======  ===========  ===========  ==========
+
+The supply reaches OUT through signal ground. VM is the switching point
+of a replica inverter on VDDI, so it follows VDDI, and the section's X and
+Y, which the transconductors hold at VM, follow it into OUT. At tt VDDI
+carries VDD's signal at -13.0 dB at 0.1 MHz, -9.7 dB at 1 MHz and -1.9 dB
+at 4 and 10 MHz, and VM carries it at -15.0, -11.7 and -4.0 dB. At
+slow_cold the regulator has no headroom: VDDI sits at 1.611 V, 9 mV under
+VDD (the bench's operating point), and follows VDD at -0.35 dB at every
+frequency, so VM follows it at -2.8 dB and OUT at -3.7 dB at 0.1 MHz.
+Above the cutoff the supply's share at OUT falls to -20 to -25 dB at
+10 MHz, while X follows VM less. A section that must reject its supply
+needs a regulator with headroom at 1.62 V and loop gain past the cutoff,
+or a signal ground that does not follow VDDI.
+
+13. Not verified
 ----------------
 
 The following were not run or not met, and are stated here plainly.
