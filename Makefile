@@ -46,14 +46,18 @@ test: all
 # The specification's range at ss and ff, both supplies and both ends of
 # temperature, with the passives along and against the process. Each bench
 # at each point is one signoff sim of one ngspice, all the cores busy; the
-# row verdicts land in build/crossings/rows.txt, misses included.
+# row verdicts land in build/crossings/rows.txt, misses included. The
+# crossing rows of hpf.toml, which carry at, are left out, because the
+# grid holds their points and signoff sim would run each of them again
+# at every grid point.
 CROSSING_POINTS  := slow_cold ss_lv_hot ss_hv_cold ss_hv_hot ff_lv_cold ff_lv_hot ff_hv_cold fast_hot ss_cold_plow ff_hot_phigh
 CROSSING_BENCHES := ratio stability tune im3 im3_plain gm_lin wakeup
 CROSSING_JOBS    ?= 8
 
 crossings: all
 	@rm -rf build/crossings && mkdir -p build/crossings
-	@cat signoff/hpf.toml mk/crossings.toml > build/crossings/hpf.toml
+	@awk 'BEGIN { RS = ""; ORS = "\n\n" } !(/\[\[spec\]\]/ && /\nat +=/)' signoff/hpf.toml > build/crossings/hpf.toml
+	@cat mk/crossings.toml >> build/crossings/hpf.toml
 	@for point in $(CROSSING_POINTS); do for bench in $(CROSSING_BENCHES); do echo $$point $$bench; done; done | \
 	  xargs -P $(CROSSING_JOBS) -n 2 sh -c '$(SIGNOFF) sim build/crossings/hpf.toml $$1 --corner $$0 --samples 0 -j 1 \
 	    --out build/crossings/$$0/$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"' > build/crossings/exits.txt
