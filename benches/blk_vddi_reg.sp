@@ -169,7 +169,7 @@ end
 * rises.
 alterparam iref = 75u
 reset
-save all @m.xdut.xreg.xmpass.msky130_fd_pr__pfet_01v8[id]
+save all
 tran 5n 40u 0 5n uic
 meas tran vm_v find v(vm) at=19.9u
 meas tran vmr_v find v(vmr) at=19.9u
@@ -181,7 +181,7 @@ let vddi_out = abs(v(vddi) - vddi_v) gt 0.01 * vddi_v
 let vm_settle_us = vecmax(awake * vm_out * time) * 1e6
 let vddi_settle_us = vecmax(awake * vddi_out * time) * 1e6
 meas tran reg_on avg i(vddreg) from=18u to=20u
-let pass_id = @m.xdut.xreg.xmpass.msky130_fd_pr__pfet_01v8[id]
+let pass_id = i(v.xdut.xreg.vpass)
 meas tran pass_on avg pass_id from=18u to=20u
 meas tran reg_pd avg i(vddreg) from=38u to=40u
 meas tran section_pd avg i(vdd) from=38u to=40u

@@ -7,12 +7,8 @@
 .include ../spice/hpf.spice
 .include ../build/spice/sections.spice
 
-* The open views of gm_lin bring the amplifiers' SUM and GATE out as ports,
-* which the drawn cell has not, so they are built from the schematics and
-* carry their estimated wire loads. The load section is the drawn one.
-.include ../build/xschem/inv_amp_1.spice
-.include ../build/xschem/inv_amp_c.spice
-.include ../build/xschem/unit_gm.spice
+* The open views of gm_lin and vddi_reg are cut from their extractions
+* (mk/sections.py), with the wiring of each joint on the amplifier's side.
 
 * --------------------------------------------------------------------------
 *  Fixture

@@ -513,9 +513,10 @@ pin nb   m2 [on_bus nt,g,nb] [busy nt,g,nb]
 pin ncas m2 [on_bus nc,g,ncas] [busy nc,g,ncas]
 
 # Probe labels, text only and no ports: the inner nets that benches read
-# by their schematic names (im3 the taps, startup the amplifier outputs),
-# so that the project's own extraction names them.
-foreach {net name} {tap1 tap1 tapc tapc o1 amp1 oc ampc} {
+# by their schematic names (im3 the taps, startup the amplifier outputs,
+# stability the amplifier inputs where it opens their loops), so that the
+# project's own extraction names them.
+foreach {net name} {tap1 tap1 tapc tapc o1 amp1 oc ampc sum1 sum1 sumc sumc} {
     set x [track $rchannel $rnodes $net]
     box values [u $x] [u [on_riser $x]] [u $x] [u [on_riser $x]]
     label $name c m3

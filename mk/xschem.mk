@@ -21,9 +21,11 @@ SECTIONS      := build/spice/sections.spice
 netlists: xschem-netlists $(SECTIONS)
 xschem-netlists: $(XSCHEM_NETS)
 
-# Bench views of the section, made from the SPICE sources
-$(SECTIONS): mk/sections.py spice/hpf.spice spice/gm_lin_n.spice spice/gm_lin_p.spice $(XSCHEM_OUT)/vddi_reg.spice
-	python3 mk/sections.py spice $(XSCHEM_OUT)/vddi_reg.spice $@
+# Bench views of the section, made from the SPICE sources and the
+# extractions (mk/layout.mk)
+$(SECTIONS): mk/sections.py spice/hpf.spice $(addprefix $(XSCHEM_OUT)/,vddi_reg.spice inv_amp_1.spice inv_amp_c.spice) \
+	     $(addprefix build/pex/,gm_lin_n.spice gm_lin_p.spice vddi_reg.spice)
+	python3 mk/sections.py spice $(XSCHEM_OUT) build/pex $@
 
 # Netlist one cell as a .subckt in its symbol's port order. xschem gets its
 # own HOME with the user folder made and undo kept in memory, because

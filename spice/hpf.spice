@@ -31,7 +31,9 @@ xr1     in in1 sky130_fd_pr__res_generic_po W=5 L=15.6
 * integrating capacitors
 * C2 went from 66 to 65 um with R1, whose damping term R1 C1 Ga Gb / C2
 * lowers both peaks.
-xc1     in1 x sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
+* X takes C1's top plate, so the bottom plate's load to the substrate
+* lands on IN1, which R1 and the source drive.
+xc1     x in1 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
 xc2     ylead vss sky130_fd_pr__cap_mim_m3_1 W=65 L=65 MF=1
 
 * phase lead

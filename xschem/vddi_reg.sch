@@ -282,56 +282,56 @@ C {devices/lab_pin.sym} 320 690 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 660 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l62 sig_type=std_logic lab=e2}
 T {16 units: dVBE = VT ln 8, 54 mV at 27 C} 240 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 660 0 0 {name=R1
+C {sky130_fd_pr/res_high_po.sym} 600 660 0 0 {name=R1[3:0]
 W=1.41
-L=55
+L=12.845
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 600 690 0 0 {name=l63 sig_type=std_logic lab=e2}
-C {devices/lab_pin.sym} 600 630 0 0 {name=l64 sig_type=std_logic lab=eb}
+C {devices/lab_pin.sym} 600 690 0 0 {name=l63 sig_type=std_logic lab=n1[2:0],e2}
+C {devices/lab_pin.sym} 600 630 0 0 {name=l64 sig_type=std_logic lab=eb,n1[2:0]}
 C {devices/lab_pin.sym} 580 660 0 1 {name=l65 sig_type=std_logic lab=vss}
-T {12.9 kohm: PTAT part, about 4 uA} 540 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 660 0 0 {name=Rxa
+T {12.9 kohm: PTAT part, about 4 uA. 4 straight units; each unit's heads add 0.28 kohm, so the units are 12.845 um, not 13.75} 540 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 660 0 0 {name=Rxa[13:0]
 W=0.69
-L=278
+L=18.85
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 900 690 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 900 630 0 0 {name=l67 sig_type=std_logic lab=ea}
+C {devices/lab_pin.sym} 900 690 0 0 {name=l66 sig_type=std_logic lab=nxa[12:0],vss}
+C {devices/lab_pin.sym} 900 630 0 0 {name=l67 sig_type=std_logic lab=ea,nxa[12:0]}
 C {devices/lab_pin.sym} 880 660 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {131 kohm, 10 x R1: adds VBE / R so that the branch current gives a flat reference} 840 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 660 0 0 {name=Rxb
+T {131 kohm, 10 x R1: adds VBE / R so that the branch current gives a flat reference. 14 straight units; each unit's heads add 0.51 kohm, so the units are 18.85 um, not 19.86} 840 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 660 0 0 {name=Rxb[13:0]
 W=0.69
-L=278
+L=18.85
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1200 690 0 0 {name=l69 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1200 630 0 0 {name=l70 sig_type=std_logic lab=eb}
+C {devices/lab_pin.sym} 1200 690 0 0 {name=l69 sig_type=std_logic lab=nxb[12:0],vss}
+C {devices/lab_pin.sym} 1200 630 0 0 {name=l70 sig_type=std_logic lab=eb,nxb[12:0]}
 C {devices/lab_pin.sym} 1180 660 0 1 {name=l71 sig_type=std_logic lab=vss}
-T {matched to Rxa} 1140 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 880 0 0 {name=R3
+T {matched to Rxa, unit for unit} 1140 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 880 0 0 {name=R3[9:0]
 W=0.69
-L=198.5
+L=18.87
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 910 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 0 850 0 0 {name=l73 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 0 910 0 0 {name=l72 sig_type=std_logic lab=n3[8:0],vss}
+C {devices/lab_pin.sym} 0 850 0 0 {name=l73 sig_type=std_logic lab=ref,n3[8:0]}
 C {devices/lab_pin.sym} -20 880 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {94 kohm sets the reference at 1.05 V at 1.8 V; a ratio to Rxa, so it holds at either resistor corner} -60 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 880 0 0 {name=Rv
+T {94 kohm sets the reference at 1.05 V at 1.8 V; a ratio to Rxa, so it holds at either resistor corner. 10 units of 18.87 um with their heads} -60 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 880 0 0 {name=Rv[41:0]
 W=0.69
-L=820
+L=18.465
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 300 910 0 0 {name=l75 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 300 850 0 0 {name=l76 sig_type=std_logic lab=rvt}
+C {devices/lab_pin.sym} 300 910 0 0 {name=l75 sig_type=std_logic lab=nv[40:0],ref}
+C {devices/lab_pin.sym} 300 850 0 0 {name=l76 sig_type=std_logic lab=rvt,nv[40:0]}
 C {devices/lab_pin.sym} 280 880 0 1 {name=l77 sig_type=std_logic lab=vss}
-T {387 kohm from VDD: the reference rises 0.2 V per volt of VDD, 1.015 V at 1.62 V and 1.085 V at 1.98 V, so the swing keeps its headroom at low supply} 240 925 0 0 0.2 0.2 {}
+T {387 kohm from VDD: the reference rises 0.2 V per volt of VDD, 1.015 V at 1.62 V and 1.085 V at 1.98 V, so the swing keeps its headroom at low supply. 42 units of 18.465 um with their heads} 240 925 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 880 0 0 {name=Mrv
 L=0.35
 W=1

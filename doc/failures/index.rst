@@ -6,10 +6,10 @@ Design failure notes
 ====================
 
 Each note gives a failure met while the filter was built and revised,
-its cause and its fix. The figures in a note come from ``signoff sim signoff/hpf.toml
-BENCH --corner CORNER`` on the schematic netlists of the revision at that
-time, and each note names its bench and corner. The current figures of
-every row are those of the sign-off run in the README.
+its cause and its fix. Each note names the command, bench and corner of
+its figures, which were taken on the revision of that time (schematic
+netlists before the cells were drawn, extractions after). The current
+figures of every row are those of the sign-off run in the README.
 
 .. toctree::
 
@@ -49,3 +49,8 @@ every row are those of the sign-off run in the README.
    model_fit
    seq_count_timestep
    stopband_shape
+   layout_mim_via_spacing
+   layout_dummy_resistor_heads
+   layout_rail_height
+   hold_gate_coupling
+   vddi_reg_resistor_heads
