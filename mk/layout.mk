@@ -16,7 +16,7 @@ LAYOUT_GDS    := $(addprefix $(LAYOUT_OUT)/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 LVS_NETS      := $(addprefix $(LVS_OUT)/,$(addsuffix .spice,$(LAYOUT_CELLS)))
 PEX_NETS      := $(addprefix $(PEX_OUT)/,$(addsuffix .spice,$(LAYOUT_CELLS)))
 LVS_CHILDREN  := $(addprefix $(XSCHEM_OUT)/,inv_amp_1.spice inv_amp_c.spice unit_gm.spice)
-LAYOUT_PLOT   := doc/plots/gm_lin_layout.png
+LAYOUT_PLOT   := doc/plots/gm_lin_layout.png doc/plots/vddi_reg_layout.png
 
 .PHONY: layout layout-plot
 layout: $(LAYOUT_GDS) $(LVS_NETS) $(PEX_NETS)
@@ -54,5 +54,54 @@ $(PEX_OUT)/%.spice: layout/pex.tcl $(LAYOUT_OUT)/%.gds $(LVS_OUT)/%.spice
 	@test -s $@ || { echo "$@: not written"; exit 1; }
 	@grep -qx ".subckt $* $$(sed -n 's/^\.subckt $* //Ip' $(LVS_OUT)/$*.spice)" $@ || { echo "$@: ports differ from $(LVS_OUT)/$*.spice"; rm -f $@; exit 1; }
 
-$(LAYOUT_PLOT): mk/plot_layout.py $(LAYOUT_OUT)/gm_lin_n.gds
+doc/plots/gm_lin_layout.png: mk/plot_layout.py $(LAYOUT_OUT)/gm_lin_n.gds
 	$(PYTHON_EXE) mk/plot_layout.py $(LAYOUT_OUT)/gm_lin_n.gds gm_lin_n $@ 1000
+
+doc/plots/vddi_reg_layout.png: mk/plot_layout.py $(LAYOUT_OUT)/vddi_reg.gds
+	$(PYTHON_EXE) mk/plot_layout.py $(LAYOUT_OUT)/vddi_reg.gds vddi_reg $@ 1000
+
+# ------------------------------------------------------------
+# The section: layout/hpf.tcl places the drawn leaves and wires them.
+# Its LVS schematic is spice/hpf.spice with every leaf's netlist below.
+# ------------------------------------------------------------
+HPF_LEAVES    := gm_lin_n gm_lin_p $(LEAF_ALL)
+HPF_GDS       := $(LAYOUT_OUT)/hpf.gds
+HPF_PLOT      := doc/plots/hpf_layout.png
+HPF_SOURCES   := spice/hpf.spice spice/gm_lin_n.spice spice/gm_lin_p.spice $(LVS_CHILDREN) \
+                 $(addprefix $(XSCHEM_OUT)/,$(addsuffix .spice,$(LEAF_ALL)))
+
+.PHONY: layout-hpf
+layout: layout-hpf
+layout-plot: $(HPF_PLOT)
+layout-hpf: $(HPF_GDS) $(LVS_OUT)/hpf.spice $(PEX_OUT)/hpf.spice
+
+$(HPF_GDS): layout/hpf.tcl layout/draw.tcl $(addprefix $(LAYOUT_OUT)/,$(addsuffix .gds,$(HPF_LEAVES)))
+	@mkdir -p $(@D)
+	printf 'quit -noprompt\n' | LAYOUT_OUT=$(@D) $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) \
+	  layout/hpf.tcl > $(@D)/hpf.log 2>&1
+	@! grep -Eq '^Error|Error parsing' $(@D)/hpf.log || { grep -E '^Error|Error parsing' $(@D)/hpf.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "$@: not written"; exit 1; }
+	@grep '^hpf area' $(@D)/hpf.log
+
+$(LVS_OUT)/hpf.spice: mk/lvs.py $(HPF_SOURCES)
+	python3 mk/lvs.py hpf $@ $(HPF_SOURCES)
+
+# Extracted from a flattened copy: Magic's hierarchical extraction hands a
+# node's whole junction area to one of its devices, which M then
+# multiplies (design failure note "Junction area of whole nodes in one device"). Flattening
+# keeps the leaves' labels as INSTANCE.NAME.
+$(PEX_OUT)/hpf_flat.gds: $(HPF_GDS)
+	@mkdir -p $(@D)
+	printf 'gds readonly true\ngds read %s\nload hpf\nflatten hpf_flat\nload hpf_flat\ncellname delete hpf\ncellname rename hpf_flat hpf\ngds write %s\nquit -noprompt\n' \
+	  $(HPF_GDS) $@ | $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) > $(@D)/hpf_flat.log 2>&1
+	@test -s $@ || { echo "$@: not written"; exit 1; }
+
+$(PEX_OUT)/hpf.spice: layout/pex.tcl $(PEX_OUT)/hpf_flat.gds $(LVS_OUT)/hpf.spice
+	printf 'quit -noprompt\n' | CELL=hpf GDS=$(PEX_OUT)/hpf_flat.gds SCHEMATIC=$(LVS_OUT)/hpf.spice PEX_OUT=$@ \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/pex.tcl > $(@D)/hpf.log 2>&1
+	@! grep -Eq '^Error|Error parsing|^Couldn.t find' $(@D)/hpf.log || { grep -E '^Error|Error parsing|^Couldn.t find' $(@D)/hpf.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "$@: not written"; exit 1; }
+	@grep -qx ".subckt hpf $$(sed -n 's/^\.subckt hpf //Ip' $(LVS_OUT)/hpf.spice)" $@ || { echo "$@: ports differ from $(LVS_OUT)/hpf.spice"; rm -f $@; exit 1; }
+
+$(HPF_PLOT): mk/plot_layout.py $(HPF_GDS)
+	$(PYTHON_EXE) mk/plot_layout.py $(HPF_GDS) hpf $@ 1000

@@ -124,16 +124,16 @@ C {devices/lab_pin.sym} -20 220 0 1 {name=l22 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {opens Rf in power-down; L=0.35 for leakage} -60 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 220 0 0 {name=Rf
+C {sky130_fd_pr/res_high_po.sym} 300 220 0 0 {name=Rf[12:0]
 W=0.69
-L=221
+L=17
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 300 250 0 0 {name=l25 sig_type=std_logic lab=nbf}
-C {devices/lab_pin.sym} 300 190 0 0 {name=l26 sig_type=std_logic lab=nbft}
+C {devices/lab_pin.sym} 300 250 0 0 {name=l25 sig_type=std_logic lab=nrf[11:0],nbf}
+C {devices/lab_pin.sym} 300 190 0 0 {name=l26 sig_type=std_logic lab=nbft,nrf[11:0]}
 C {devices/lab_pin.sym} 280 220 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {105 kohm from VDD: 9.4 uA into Mf at tt, as from VDDI before the regulator} 240 265 0 0 0.2 0.2 {}
+T {111 kohm from VDD: 8.9 uA into Mf at tt. 13 straight units of 17 um as drawn, each with its own heads, 6 % over the single bar of 221 um that was first sized} 240 265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 220 0 0 {name=Mf
 L=1
 W=2

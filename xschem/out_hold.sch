@@ -140,16 +140,16 @@ device="estimated wire load"}
 C {devices/lab_pin.sym} 600 190 0 0 {name=l27 sig_type=std_logic lab=sfin}
 C {devices/lab_pin.sym} 600 250 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {estimated wire load} 540 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 220 0 0 {name=Rf
+C {sky130_fd_pr/res_high_po.sym} 900 220 0 0 {name=Rf[7:0]
 W=0.69
-L=200
+L=25
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 900 250 0 0 {name=l33 sig_type=std_logic lab=vmf}
-C {devices/lab_pin.sym} 900 190 0 0 {name=l34 sig_type=std_logic lab=vm}
+C {devices/lab_pin.sym} 900 250 0 0 {name=l33 sig_type=std_logic lab=nrf[6:0],vmf}
+C {devices/lab_pin.sym} 900 190 0 0 {name=l34 sig_type=std_logic lab=vm,nrf[6:0]}
 C {devices/lab_pin.sym} 880 220 0 1 {name=l35 sig_type=std_logic lab=vss}
-T {about 100 kohm: VM carries the VDDI ripple that C1 drives through VMH in HOLD, so the hold level is taken through a 0.9 MHz low-pass} 840 265 0 0 0.2 0.2 {}
+T {about 100 kohm as eight drawn units of 25 um with their heads: VM carries the VDDI ripple that C1 drives through VMH in HOLD, so the hold level is taken through a 0.9 MHz low-pass} 840 265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 220 0 0 {name=Cf model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 190 0 0 {name=l36 sig_type=std_logic lab=vmf}
 C {devices/lab_pin.sym} 1200 250 0 0 {name=l37 sig_type=std_logic lab=vss}

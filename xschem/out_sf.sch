@@ -211,16 +211,16 @@ device="estimated wire load"}
 C {lab_pin.sym} 1500 570 0 1 {name=l51 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1500 630 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {estimated p-well to deep n-well junction of M1} 1540 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 -250 0 0 {name=R2
+C {sky130_fd_pr/res_high_po.sym} 2100 -250 0 0 {name=R2[1:0]
 W=1.41
-L=18
+L=9
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2100 -280 0 1 {name=l53 sig_type=std_logic lab=in}
-C {lab_pin.sym} 2100 -220 0 1 {name=l54 sig_type=std_logic lab=g}
+C {lab_pin.sym} 2100 -280 0 1 {name=l53 sig_type=std_logic lab=in,nr2}
+C {lab_pin.sym} 2100 -220 0 1 {name=l54 sig_type=std_logic lab=nr2,g}
 C {lab_pin.sym} 2080 -250 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {input lag: 4.4 kohm, with C6 and the out_hold gate a pole near 200 MHz that cancels the rise of OUT/X into the next section} 2160 -260 0 0 0.2 0.2 {}
+T {input lag: 4.7 kohm as two drawn units of 9 um with their heads, with C6 and the out_hold gate a pole near 200 MHz that cancels the rise of OUT/X into the next section} 2160 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -50 0 0 {name=C6 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -80 0 1 {name=l56 sig_type=std_logic lab=g}
 C {lab_pin.sym} 2100 -20 0 1 {name=l57 sig_type=std_logic lab=vss}

@@ -54,3 +54,7 @@ figures of every row are those of the sign-off run in the README.
    layout_rail_height
    hold_gate_coupling
    vddi_reg_resistor_heads
+   resistor_heads_schematics
+   layout_hpf_rails
+   layout_hpf_c1_plates
+   layout_hpf_junction_area

@@ -2,7 +2,7 @@
 
 duffel-hpf is a hard macro for the baseband of a 1.8 V SKY130 radio or FMCW radar receiver. It is a tunable second-order, 1 dB-ripple Chebyshev gm-C high-pass filter whose cutoff is set to 1 or 4 MHz by a reference current. Each of its three transconductors cancels the third-order distortion of its differential pairs by feedforward: two unit transconductors driven through a gain -1 inverter amplifier, less one driven through a gain -18/14 inverter amplifier, leave 0.36 of one unit's gm. The pair gates take the amplifiers' outputs from a tap at half of each feedback string. Every unit takes VM, the switching point of a replica inverter, as its reference, and a regulator holds the inverters' supply VDDI so that VM sits near 1.0 V at every corner. A power-down input and a wake-up sequencer hold the filter at signal ground until its bias has settled.
 
-This is the second revision on transistors. Its transconductors gm_lin_n and gm_lin_p are drawn in Magic and simulated from their extracted netlists in every filter bench, and the other blocks from their schematics. The sequencer is placed and routed in the build, and the pd, wakeup and function benches simulate its routed kit cells at transistor level on the filter's VDD. With the extracted transconductors it holds every row of the specification over the whole range of the ten-point grid (doc/crossings.rst). A Verilog-A model, fitted at each corner from block runs, follows the transistors' IM3 within 3 dB at the three corners. The datasheet is doc/datasheet.rst. The open items are listed in `signoff/pending`, and nothing here is signed off until `signoff` ends with SIGNOFF PASS.
+This is the second revision on transistors. Every leaf cell of the section is drawn in Magic, and every filter bench simulates the project's own extraction of each one. layout/hpf.tcl places and wires the leaves with C1, C2, R1 and the lead resistor into the section, 297.6 x 325.6 um (0.097 mm2), which signoff/hpf_layout.toml holds to DRC, LVS and its 4 MHz response extracted whole. The sequencer is placed and routed in the build, and the pd, wakeup and function benches simulate its routed kit cells at transistor level on the filter's VDD. With the extracted cells it holds every row of the specification over the whole range of the ten-point grid (doc/crossings.rst). A Verilog-A model, fitted at each corner from block runs, follows the transistors' IM3 within 3 dB at the three corners. The datasheet is doc/datasheet.rst. The open items are listed in `signoff/pending`, and nothing here is signed off until `signoff` ends with SIGNOFF PASS.
 
 ## 1. Block diagram
 
@@ -106,22 +106,24 @@ The plots below are from the records of the CI run of commit a778773, with the e
 
 ![function at tt](doc/plots/function_tt.png)
 
-The drawn gm_lin_n is shown below.
+The drawn section and its gm_lin_n are shown below. C2 lies over the regulator's pnp and resistor arrays, which use no metal above met2, with its bottom plate on VSS as their shield.
+
+![hpf section layout](doc/plots/hpf_layout.png)
 
 ![gm_lin_n layout](doc/plots/gm_lin_layout.png)
 
-The result plots are made by `python3 doc/plots/plot_results.py build/signoff/hpf/spec build/linearity/linearity.csv` from a run's records, and the layout plot by `make layout-plot`.
+The result plots are made by `python3 doc/plots/plot_results.py build/signoff/hpf/spec build/linearity/linearity.csv` from a run's records, and the layout plots by `make layout-plot`.
 
 ## 4. Use
 
-Two commands run on a fresh machine from the project's root. The first builds the netlists, routes the sequencer and writes its transistor netlist, and simulates the filter at typical, printing its response figures and its rejection of a 0.4 MHz tone. The second runs the measurement tests and the whole sign-off of both configurations.
+Two commands run on a fresh machine from the project's root. The first builds the netlists, routes the sequencer and writes its transistor netlist, and simulates the filter at typical, printing its response figures and its rejection of a 0.4 MHz tone. The second runs the measurement tests and the whole sign-off of every configuration.
 
 ```
 make sim
 make test
 ```
 
-`make test` is the project's test command, which `.ci/run` calls. It runs pytest on the measurement scripts, the model fit and the Verilog-A blocks, prints `signoff/pending`, draws gm_lin, and runs `signoff run` on signoff/gm_lin.toml and signoff/hpf.toml side by side, printing gm_lin's report after hpf's. Three longer records run outside CI: `make crossings` runs the main benches over the ten points of the range in doc/crossings.rst, `make mismatch` runs im3 at tt with 100 mismatch samples and prints the worst, the mean and the spread, and `make linearity` sweeps the model's IM3 against tone level and placement at both settings and checks two points against the transistors (doc/datasheet.rst, section 8).
+`make test` is the project's test command, which `.ci/run` calls. It runs pytest on the measurement scripts, the model fit and the Verilog-A blocks, prints `signoff/pending`, draws and extracts every cell and the section, and runs `signoff run` on every configuration in signoff/ side by side: hpf.toml (the specification's rows), hpf_layout.toml (the drawn section), gm_lin.toml and the three blk_*.toml of the drawn leaves, printing the others' reports after hpf's. The psrr bench of hpf.toml prints the supply rejection at the three corners with no row yet (doc/datasheet.rst, section 12). Three longer records run outside CI: `make crossings` runs the main benches over the ten points of the range in doc/crossings.rst, `make mismatch` runs im3 at tt with 100 mismatch samples and prints the worst, the mean and the spread, and `make linearity` sweeps the model's IM3 against tone level and placement at both settings and checks two points against the transistors (doc/datasheet.rst, section 8).
 
 The project needs these tools on the machine: ngspice 45, OpenVAF, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff` means signed off. While rows stand in `signoff/pending`, it ends with SIGNOFF OPEN.
 
@@ -133,7 +135,7 @@ The sources are laid out as listed below.
 |------|----------|
 | xschem/ | leaf cells as xschem schematics and symbols (inv_amp_1, inv_amp_c, vm_replica, unit_gm, cas_bias, buf, bias, vddi_reg, out_sf, hold_sw, out_hold) |
 | spice/ | the levels above: gm_lin_n, gm_lin_p, hpf |
-| layout/ | the Magic Tcl script that draws gm_lin_n and gm_lin_p, and the one that extracts them for the benches |
+| layout/ | one Magic Tcl script per drawn leaf (gm_lin.tcl draws both polarities), the section assembly hpf.tcl, the shared drawing primitives draw.tcl and the extraction pex.tcl |
 | rtl/ | the sequencer and its testbench |
 | flow/ | the sequencer's flow configuration, constraints and timing scripts |
 | benches/ | one ngspice deck per bench, the tuning search, the sequencer's scripts and the block benches |
@@ -144,6 +146,14 @@ The sources are laid out as listed below.
 | signoff/ | the configurations, the copy of the locked limits and the pending list |
 | doc/ | the design review table, the crossing record, the layout, failure notes and plots |
 
-The planted faults are `tests/faults/aux_gain_1.patch`, which gives the -18/14 amplifier 16 input and 8 + 8 feedback units in its schematic and in the drawn resistor map alike, so LVS still matches and its gain is -1, and must fail amp_ratio, `tests/faults/seq_hold_with_pd.patch`, a sequencer that releases HOLD with PD, which must fail seq_bench, and `tests/faults/layout_cross.patch`, a common-centroid pair wired across in the layout, which must fail LVS.
+The planted faults in tests/faults are listed below. Each is a patch that signoff applies to a copy of the project, and each must fail its check.
+
+| patch | configuration | fault | must fail |
+|-------|---------------|-------|-----------|
+| aux_gain_1.patch | hpf.toml | the -18/14 amplifier with 16 input and 8 + 8 feedback units in its schematic and drawn resistor map alike, so LVS still matches and its gain is -1 | amp_ratio |
+| seq_hold_with_pd.patch | hpf.toml | a sequencer that releases HOLD with PD | seq_bench |
+| mirror_length.patch | hpf.toml | the units' mirror at L = 3 um | model_peak |
+| layout_cross.patch | gm_lin.toml | a common-centroid pair wired across in the layout | LVS |
+| hpf_lead_short.patch | hpf_layout.toml | a met1 strip across the lead resistor's heads, joining Y and YLEAD | LVS |
 
 The design is described in doc/design_review.rst, doc/crossings.rst, doc/vddi_reg.rst, doc/layout.rst and the failure notes in doc/failures/.
