@@ -80,20 +80,24 @@ one ``signoff sim ... --samples 0`` with one ngspice, and writes the row
 verdicts to build/crossings/rows.txt. The target fails on a crashed run
 or a missed row; stretch rows are recorded and fail nothing.
 
-2. Run of 2026-12-24, extracted gm_lin
---------------------------------------
+2. Run of 2026-12-25, every leaf extracted
+------------------------------------------
 
-The figures below come from ``make crossings`` on commit e4fc3c4, with
-gm_lin_n and gm_lin_p from the project's own extraction of the drawn
-cells (doc/layout.rst) and every other block from its schematic, from
-17:29 to 18:29 UTC with eight runs at a time. The tables were written from
-the run's logs by ``python3 mk/crossings_table.py build/crossings``. Every
-row held at every point, and all 70 runs ended with exit code 0. The only
-misses are of the stretch row im3_stretch (-55 dBc), at ff_hv_cold
-(-50.0 dBc), ff_lv_cold (-52.8 dBc), ss_cold_plow (-52.9 dBc), slow_cold
-(-54.1 dBc) and ff_lv_hot (-54.6 dBc). signoff labels these figures "on
-the schematic", because the configuration's kind judges no layout; the
-gm_lin cells in the runs are the extracted ones.
+The figures below come from ``make crossings`` on commit b5e25e1, in a
+fresh clone, with every leaf cell from the project's extraction of its
+drawn layout (doc/layout.rst) and the section wired by spice/hpf.spice,
+from 06:01 to 07:40 UTC with five and then seven runs at a time. The
+tables were written from the run's logs by ``python3
+mk/crossings_table.py build/crossings``. 69 of the 70 runs ended with exit
+code 0. The wakeup run at ff, 1.98 V, -40 C stopped with its own check:
+the co-simulated sequencer released HOLD 19 clock periods after PD, one
+count short, which is the time-step hazard of the design failure note
+"Sequencer count lost to the time step", so wakeup and hold_feedthrough
+were not measured there (section 3). Every other row held at every point.
+The only other misses are of the stretch row im3_stretch (-55 dBc), at
+ff_hv_cold, ss_cold_plow, ff_lv_cold, slow_cold and ff_lv_hot. signoff
+labels these figures "on the schematic", because the configuration's kind
+judges no layout; the cells in the runs are the extracted ones.
 
 2.1 Linearity
 ~~~~~~~~~~~~~
@@ -108,139 +112,163 @@ the running filter, and the ratio bench.
 ============  =========  ==============  ================  ===========  ================  =========
 point         IM3 (dBc)  IM3 at X (dBc)  improvement (dB)  f2-f1 (dBc)  gm_lin IM3 (dBc)  go/Gm (%)
 ============  =========  ==============  ================  ===========  ================  =========
-slow_cold     -54.093    -55.306         22.811            -40.798      -59.215           3.1707
-ss_lv_hot     -55.187    -55.034         21.308            -42.084      -53.036           3.4517
-ss_hv_cold    -55.39     -55.098         25.588            -47.036      -55.551           2.2594
-ss_hv_hot     -62.641    -62.673         33.189            -46.425      -56.253           2.3901
-ff_lv_cold    -52.826    -52.778         23.551            -43.965      -52.148           3.0238
-ff_lv_hot     -54.64     -54.957         22.737            -44.173      -54.169           3.3022
-ff_hv_cold    -50.047    -50.156         19.965            -41.263      -48.511           2.0381
-fast_hot      -69.745    -70.701         30.282            -47.02       -59.843           2.2811
-ss_cold_plow  -52.92     -54.095         20.985            -44.839      -54.708           3.3597
-ff_hot_phigh  -74.199    -72.367         31.663            -46.57       -56.361           2.1937
+slow_cold     -53.794    -55.296         22.616            -39.338      -60.57            3.4236
+ss_lv_hot     -55.15     -55.05          22.812            -40.245      -52.926           3.6878
+ss_hv_cold    -55.615    -55.235         25.301            -46.802      -56.459           2.4005
+ss_hv_hot     -61.998    -62.086         32.406            -46.369      -55.207           2.5135
+ff_lv_cold    -52.908    -52.928         22.317            -42.112      -52.848           3.1886
+ff_lv_hot     -54.037    -54.381         22.658            -42.925      -53.921           3.4325
+ff_hv_cold    -50.194    -50.287         19.087            -41.503      -48.842           2.1163
+fast_hot      -71.486    -72.505         29.856            -47.319      -59.529           2.3453
+ss_cold_plow  -52.528    -54.205         20.572            -42.991      -55.485           3.622
+ff_hot_phigh  -71.721    -70.354         29.483            -46.658      -55.991           2.26
 ============  =========  ==============  ================  ===========  ================  =========
 
 ============  ============  ===========  ==========  ============  =============  =================
 point         VM tone (mV)  VM-VMH (mV)  Ga tap (%)  Ga tap (deg)  amp_ratio (%)  ratio phase (deg)
 ============  ============  ===========  ==========  ============  =============  =================
-slow_cold     0.3313        0.4224       0.17        1.102         -0.26827       0.9118
-ss_lv_hot     0.6693        0.4536       -0.269      1.06          -0.55813       1.1951
-ss_hv_cold    0.3562        0.2711       0.856       1.068         0.26493        0.94446
-ss_hv_hot     0.6007        0.3919       0.167       0.996         -0.20962       1.0779
-ff_lv_cold    0.1989        0.2291       0.356       0.832         0.10024        0.77585
-ff_lv_hot     0.6627        0.3438       -2.532      0.633         -0.78164       0.91668
-ff_hv_cold    0.3759        0.2297       0.37        0.82          0.20755        0.66091
-fast_hot      0.5823        0.3198       -2.049      0.619         -0.4163        0.78191
-ss_cold_plow  0.3434        0.4154       -0.643      0.891         -0.64798       0.71809
-ff_hot_phigh  0.391         0.3118       -1.628      0.765         -0.17152       1.0872
+slow_cold     0.3369        0.4559       0.171       1.114         -0.26208       0.91811
+ss_lv_hot     0.6858        0.4849       -0.271      1.079         -0.50408       1.2241
+ss_hv_cold    0.3773        0.2894       0.853       1.072         0.27779        0.94916
+ss_hv_hot     0.6235        0.4178       0.173       1.006         -0.17263       1.1041
+ff_lv_cold    0.1923        0.24         0.359       0.833         0.10738        0.77675
+ff_lv_hot     0.6691        0.364        -2.406      0.648         -0.74283       0.92436
+ff_hv_cold    0.3963        0.2399       0.373       0.819         0.21691        0.65588
+fast_hot      0.6061        0.3384       -1.932      0.631         -0.3967        0.79323
+ss_cold_plow  0.3473        0.4531       -0.639      0.902         -0.64179       0.72327
+ff_hot_phigh  0.403         0.3277       -1.506      0.782         -0.13716       1.0972
 ============  ============  ===========  ==========  ============  =============  =================
 
 2.2 Operating point
 ~~~~~~~~~~~~~~~~~~~
 
 The tune bench prints the operating point at the 4 MHz setting, and the
-reference currents of both settings, as listed below. It no longer
-prints the tail and mirror margins, which read the units' devices by
-name; the extracted cells keep no such names. The margins of the
-schematic run are in section 3.
+reference currents of both settings, as listed below.
 
 ============  =======  ========  ===========
 point         VM (V)   VDDI (V)  X - VM (mV)
 ============  =======  ========  ===========
-slow_cold     0.96887  1.6113    0.60834
-ss_lv_hot     1.0216   1.445     0.97573
-ss_hv_cold    1.0818   1.7566    1.1245
-ss_hv_hot     1.0808   1.5192    2.7183
-ff_lv_cold    1.0811   1.6       -1.2794
-ff_lv_hot     1.0413   1.3164    4.3313
-ff_hv_cold    1.0863   1.6065    0.30024
-fast_hot      1.0874   1.3738    5.623
-ss_cold_plow  0.96929  1.6118    0.85197
-ff_hot_phigh  1.0871   1.3734    4.3162
+slow_cold     0.96925  1.6117    0.25001
+ss_lv_hot     1.022    1.4456    1.5586
+ss_hv_cold    1.082    1.7572    2.8447
+ss_hv_hot     1.0815   1.5204    4.2937
+ff_lv_cold    1.0808   1.6006    2.0442
+ff_lv_hot     1.0421   1.3182    7.5189
+ff_hv_cold    1.0864   1.6076    4.0129
+fast_hot      1.088    1.3754    8.9807
+ss_cold_plow  0.96965  1.6122    0.47683
+ff_hot_phigh  1.0879   1.3752    7.5697
 ============  =======  ========  ===========
 
 ============  ===============  ===============
 point         IREF 1 MHz (uA)  IREF 4 MHz (uA)
 ============  ===============  ===============
-slow_cold     20.508           87.099
-ss_lv_hot     27.348           126.59
-ss_hv_cold    18.217           75.473
-ss_hv_hot     25.377           113.16
-ff_lv_cold    14.703           67.605
-ff_lv_hot     22.027           109.97
-ff_hv_cold    14.134           64.498
-fast_hot      20.655           100.73
-ss_cold_plow  17.504           82.921
-ff_hot_phigh  24.694           107.69
+slow_cold     20.228           86.133
+ss_lv_hot     27.219           127.13
+ss_hv_cold    18.01            74.776
+ss_hv_hot     25.25            113.25
+ff_lv_cold    14.805           67.936
+ff_lv_hot     22.239           111.35
+ff_hv_cold    14.248           64.893
+fast_hot      20.855           101.85
+ss_cold_plow  17.276           82.169
+ff_hot_phigh  24.919           108.86
 ============  ===============  ===============
 
 2.3 Response, loops and wake-up
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The tune bench gives the gain and peak errors against the ideal
 response, the stability bench the least phase margin of its twelve loops
 and out_sf's own, and the wakeup bench the wake-up time and the HOLD
 feedthrough, as listed below. The stability bench opens the amplifier
-loops on schematic views of gm_lin (doc/layout.rst).
+loops of gm_lin and the reference loop of vddi_reg on views cut from
+their extractions (mk/sections.py).
 
 ============  ===============  ===============  ===============  ===============
 point         gain 1 MHz (dB)  peak 1 MHz (dB)  gain 4 MHz (dB)  peak 4 MHz (dB)
 ============  ===============  ===============  ===============  ===============
-slow_cold     -0.3233          -0.3117          0.3489           -0.0619
-ss_lv_hot     -0.3037          -0.2625          0.4966           0.1174
-ss_hv_cold    -0.3379          -0.2421          0.0943           -0.3429
-ss_hv_hot     -0.2921          -0.1628          0.4242           0.0269
-ff_lv_cold    -0.4725          -0.204           -0.0125          -0.2833
-ff_lv_hot     -0.4289          -0.0385          0.3544           0.1732
-ff_hv_cold    -0.4233          0.0436           0.0742           -0.1455
-fast_hot      -0.3941          0.1227           0.3799           0.2257
-ss_cold_plow  -0.4481          -0.1588          0.2727           0.0705
-ff_hot_phigh  -0.2777          -0.1095          0.4257           0.0467
+slow_cold     -0.339           -0.3433          0.3226           -0.0942
+ss_lv_hot     -0.3099          -0.2863          0.4923           0.1127
+ss_hv_cold    -0.3529          -0.2661          0.077            -0.3619
+ss_hv_hot     -0.3009          -0.1829          0.4215           0.0245
+ff_lv_cold    -0.4865          -0.2342          -0.0285          -0.307
+ff_lv_hot     -0.4377          -0.067           0.3517           0.1681
+ff_hv_cold    -0.4405          0.0186           0.0606           -0.1608
+fast_hot      -0.4064          0.0976           0.3765           0.2225
+ss_cold_plow  -0.4678          -0.1952          0.2433           0.0276
+ff_hot_phigh  -0.2837          -0.1269          0.43             0.0544
 ============  ===============  ===============  ===============  ===============
 
 ============  ==================  ============  ============  =========
 point         least margin (deg)  out_sf (deg)  wake-up (us)  HOLD (dB)
 ============  ==================  ============  ============  =========
-slow_cold     60.967              71.547        2.899         -49.33
-ss_lv_hot     63.882              66.659        2.499         -44.81
-ss_hv_cold    58.898              76.913        2.499         -52.76
-ss_hv_hot     63.931              71.624        2.599         -49.01
-ff_lv_cold    60.178              60.178        2.499         -58.03
-ff_lv_hot     55.702              55.702        2.799         -47.53
-ff_hv_cold    61.516              64.62         2.699         -49.82
-fast_hot      59.459              59.459        2.899         -47.24
-ss_cold_plow  59.941              59.941        2.899         -55.62
-ff_hot_phigh  63.98               72.051        2.799         -48.62
+slow_cold     60.612              69.74         2.8985        -33.22
+ss_lv_hot     62.135              63.431        2.5985        -30.76
+ss_hv_cold    57.466              74.284        2.5985        -40.97
+ss_hv_hot     62.427              67.969        2.7985        -36.88
+ff_lv_cold    57.599              57.599        2.4985        -57.89
+ff_lv_hot     52.539              52.539        2.8985        -49.84
+ff_hv_cold    60.172              61.486        none          none
+fast_hot      55.736              55.736        2.9985        -48.34
+ss_cold_plow  58.013              58.013        2.8985        -54.52
+ff_hot_phigh  62.722              67.503        2.8985        -38.62
 ============  ==================  ============  ============  =========
 
 3. Findings
 -----------
 
-IM3 is -50.0 dBc or better at every point, at least 6.0 dB under the
--44 dBc limit, and the cancellation is worth 20.0 dB or more at each. The
-worst point is ff, 1.98 V, -40 C, where the tuned tail current is lowest
-and the pairs run closest to weak inversion. The gm_lin bench, with its
-output driven by the two tones on X's level, reads -48.5 dBc there, 1.5
-dB inside the -47 dBc row of the drawn cell.
+IM3 is -50.2 dBc or better at every point, 6.2 dB under the -44 dBc limit
+and 3.2 dB under the -47 dBc that the drawn macro is to keep, and the
+cancellation is worth 19.1 dB or more at each. The worst point is ff,
+1.98 V, -40 C, where the tuned tail current is lowest and the pairs run
+closest to weak inversion; the gm_lin bench reads -48.8 dBc there, 1.8 dB
+inside its -47 dBc row. Against the run of commit e4fc3c4, with only
+gm_lin extracted, IM3 moved by 0.6 dB or less at every point above
+-60 dBc.
 
-The response rows hold with less room. The 4 MHz passband gain reads
-+0.497 dB at ss, 1.62 V, 85 C, 0.003 dB inside its limit, and the 1 MHz
-passband gain -0.47 dB at ff, 1.62 V, -40 C. Both come from the series
-resistor R1 and C2 of 65 um, chosen from the three locked corners
-(doc/failures, gain_4mhz_damping_delay); ss, 1.62 V, 85 C is kept as the
-row gain_4mhz_ss_lv_hot of signoff/hpf.toml.
+Every response row holds its 0.5 dB limit at every point, but not with
+0.1 dB of room at all of them. The 4 MHz passband gain reads +0.492 dB at
+ss, 1.62 V, 85 C, +0.430 dB at ff_hot_phigh and +0.422 dB at ss, 1.98 V,
+85 C, and the 1 MHz passband gain -0.487 dB at ff, 1.62 V, -40 C,
+-0.468 dB at ss_cold_plow, -0.441 dB at ff, 1.98 V, -40 C, -0.438 dB at
+ff, 1.62 V, 85 C and -0.406 dB at fast_hot. The peaks keep their room
+(-0.362 to +0.223 dB). The passband error is set by the capacitance on X
+against C1, which lowers both settings, and by Gc's delay, which raises
+the 4 MHz setting with its tail current (design failure note "4 MHz
+passband over the ideal with the drawn gm_lin"). R1's share scales with
+the tail current too, so a longer R1 that takes 0.1 dB off the 4 MHz gain
+also takes about 0.025 dB off the 1 MHz gain, which has no room to give
+(an estimate from the R1 runs in that note, not simulated). Room at both
+ends needs less capacitance on X (signoff/pending, response_room).
 
-VM stays between 0.969 and 1.087 V, and X sits within 6 mV of VM. In the
-schematic run of commit 6291055 the tail kept at least 0.16 V and the
-mirror 0.077 V above its saturation voltage at the top of the X swing at
-every point; this run could not read them. The regulator is in dropout at
-both ss, 1.62 V, -40 C points, where VM is lowest.
+The HOLD feedthrough holds -30 dB at every measured point, with 0.76 dB
+to spare at ss, 1.62 V, 85 C (-30.76 dB) and -33.2 dB at slow_cold,
+against -44.8 and -49.3 dB in the run of commit e4fc3c4. The figure there
+is not the tone. During HOLD, OUT still settles after the wake-up, by
+22 mV/us 0.3 us before the release at slow_cold, and the wakeup
+measurement's one-period envelope reads a ramp of slope s as a tone of
+sT/pi, 1.0 mV of the 47.6 mV final tone at that point (a check of the
+slow_cold record, wake_out_low.txt). The ramp has not been traced to its
+source. VM settles more slowly with the extracted regulator (1.34 us
+against 1.19 us with its schematic in the blk_vddi_reg bench at tt), and
+out_hold holds OUT on VM through its 0.9 MHz low-pass.
 
-VM carries 0.20 to 0.67 mV of each 100 mV tone, over the 0.5 mV budget
-at ss_lv_hot, ss_hv_hot, ff_lv_hot and fast_hot. It is listed in
-signoff/pending. The tap ratio of Ga against VM reads -2.5% at ff_lv_hot
-and -2.0% at fast_hot, over the 1.5% share, while the ratio bench reads
--0.78% and -0.42% there and IM3 holds -54.6 and -69.7 dBc.
+VM stays between 0.969 and 1.088 V, and X sits within 9 mV of VM. The
+regulator is in dropout at both ss, 1.62 V, -40 C points, where VM is
+lowest. VM carries 0.19 to 0.69 mV of each 100 mV tone, over the 0.5 mV
+budget at ss_lv_hot, ss_hv_hot, ff_lv_hot and fast_hot (signoff/pending,
+vm_tone). The tap ratio of Ga against VM reads -2.4% at ff_lv_hot and
+-1.9% at fast_hot, over the 1.5% share, while the ratio bench reads
+-0.74% and -0.40% there and IM3 holds -54.0 and -71.5 dBc. The least
+phase margin is 52.5 degrees, out_sf's own at ff, 1.62 V, 85 C.
+
+The wakeup run at ff, 1.98 V, -40 C was run again with ngspice's trtol at
+1, which restores the count at 1.2 to 1.5 times the run time (``signoff
+sim`` of that bench and point alone, in a copy of commit b5e25e1 with
+``.option trtol=1`` in benches/wakeup.sp). HOLD fell 20 periods after PD,
+and the point reads a wake-up of 2.80 us and a HOLD feedthrough of -50.3
+dB, both within their rows.
 
 Each point where the filter once missed a row is kept as a row of
 signoff/hpf.toml at the nearest locked corner: im3 at ff, 1.62 V, 85 C,
@@ -289,5 +317,7 @@ samples (pending, vm_tone).
 
 The grid runs no mismatch, and the pd, power, noise, function and
 startup benches run at the three locked corners only. The grid runs the
-drawn gm_lin from the project's extraction and every other block from
-its schematic; the other blocks are not drawn.
+section as wired by spice/hpf.spice with every leaf extracted; the drawn
+section (signoff/hpf_layout.toml) runs at the three locked corners only.
+The mismatch record above is of the earlier revision with only gm_lin
+extracted, and has not been run again.

@@ -335,7 +335,10 @@ tone at the 4 MHz setting.
 
 .. image:: plots/function_tt.png
 
-The drawn gm_lin_n, about 150 x 100 um, is shown below.
+The drawn section, 297.6 x 325.6 um, and its gm_lin_n, 146.8 x 94.9 um,
+are shown below.
+
+.. image:: plots/hpf_layout.png
 
 .. image:: plots/gm_lin_layout.png
 
@@ -521,6 +524,11 @@ The points below are needed to place the macro in a receiver.
   and must sit on the filter's VDD. HOLD held high keeps OUT at VM
   whatever IN does, with the feedthrough of section 5.
 - VM, VMH and VDDI are internal and must not be loaded.
+- The drawn section (layout/hpf.tcl) is 297.6 x 325.6 um, 0.097 mm2.
+  IN, IREF and PD are labelled inside the block, OUT and HOLD at its
+  right edge, and VDD and VSS on the met2 trunks of its two channels.
+  Its own wiring uses met4 and met5, and C2 lies over the regulator
+  (doc/layout.rst, section 15).
 
 12. Supply rejection
 --------------------
@@ -569,11 +577,20 @@ or a signal ground that does not follow VDDI.
 
 The following were not run or not met, and are stated here plainly.
 
-- Only gm_lin_n and gm_lin_p are drawn and extracted. Every other block
-  is simulated from its schematic with estimated wire loads, and no
-  layout of the whole macro exists.
-- The stability bench opens the amplifier loops on schematic views of
-  gm_lin, because the drawn cell has no port at the joint it breaks.
+- Every leaf is drawn and extracted, and the filter benches simulate
+  the section as wired by its netlist with estimated loads of 10 fF on X
+  and Y. The drawn section is held to DRC, LVS and its 4 MHz response
+  at the three corners only (doc/layout.rst, section 15), with no grid
+  and no mismatch run.
+- The response rows hold their 0.5 dB limits over the grid but not with
+  0.1 dB of room at eight of the ten points (signoff/pending,
+  response_room), and the wakeup run at ff, 1.98 V, -40 C lost a
+  sequencer count to the time step and measured nothing
+  (signoff/pending, wakeup_ff_hv_cold).
+- The HOLD feedthrough of -33.2 dB at slow_cold on the grid is set by
+  OUT settling during HOLD, not by the tone (doc/crossings.rst,
+  section 3). The other points with the passives high read -30.8 to
+  -41.0 dB and have not been checked the same way.
 - The grid of ten points (doc/crossings.rst) runs no mismatch, and pd,
   power, noise, function and startup run at the three locked corners
   only. Mismatch runs at tt only (16 samples in CI, 100 in make

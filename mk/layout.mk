@@ -18,8 +18,11 @@ PEX_NETS      := $(addprefix $(PEX_OUT)/,$(addsuffix .spice,$(LAYOUT_CELLS)))
 LVS_CHILDREN  := $(addprefix $(XSCHEM_OUT)/,inv_amp_1.spice inv_amp_c.spice unit_gm.spice)
 LAYOUT_PLOT   := doc/plots/gm_lin_layout.png doc/plots/vddi_reg_layout.png
 
-.PHONY: layout layout-plot
-layout: $(LAYOUT_GDS) $(LVS_NETS) $(PEX_NETS)
+# layout-leaves is what the filter benches simulate; layout adds the
+# section assembly, whose wiring follows the leaves' drawn pins.
+.PHONY: layout layout-leaves layout-plot
+layout: layout-leaves
+layout-leaves: $(LAYOUT_GDS) $(LVS_NETS) $(PEX_NETS)
 layout-plot: $(LAYOUT_PLOT)
 
 # One script draws both polarities; the log keeps Magic's own messages.

@@ -23,6 +23,7 @@ source.
 
 Every filter bench simulates the extracted cells, so every row of
 signoff/hpf.toml and every point of ``make crossings`` on commit b5e25e1
-ran with the drawn values. The rows hold there, so the drawn values are
-kept, and the three schematics now hold the same units as the layouts,
-with the new values in their notes.
+ran with the drawn values. Every row held at every point where it was
+measured (doc/crossings.rst), so the drawn values are kept, and the three
+schematics now hold the same units as the layouts, with the new values in
+their notes.
