@@ -110,11 +110,12 @@ clock                            10 MHz for hpf_seq
 Every row of the specification and of the project is listed below with
 its limit, its figure at tt, at the worst locked corner and at the worst
 of the ten grid points, and its view. The corner figures come from the CI
-run of commit a778773 (``.ci/run`` in a fresh clone with an empty HOME,
-2026-12-25), the grid figures from ``make crossings`` on commit e4fc3c4,
+run of commit 8fe8cb4 (``.ci/run`` in a fresh clone with an empty HOME,
+2026-12-25), the grid figures from ``make crossings`` on commit b5e25e1,
 whose filter circuit is the same (doc/crossings.rst). View "extracted"
-means gm_lin_n and gm_lin_p from the project's extraction of the drawn
-cells with every other block from its schematic, "model" the Verilog-A
+means every leaf cell from the project's extraction of its drawn layout,
+with the section wired by spice/hpf.spice, "loops cut" the open views
+cut from the extractions of gm_lin and vddi_reg, "model" the Verilog-A
 model fitted from block runs of the same view, "RTL" Icarus and "routed"
 the routed sequencer. The corners are tt (1.8 V, 27 C), slow_cold (ss,
 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives
@@ -133,110 +134,128 @@ low).
    * - im3
      - <= -44 dBc
      - -61.8
-     - -54.1 (slow_cold)
-     - -50.0 (ff, 1.98 V, -40 C)
+     - -53.8 (slow_cold)
+     - -50.2 (ff, 1.98 V, -40 C)
      - extracted
    * - im3_mismatch, 16 samples at tt
      - <= -44 dBc
-     - -68.1 to -54.1
-     - -54.1 (sample 7)
+     - -62.4 to -52.5
+     - -52.5 (sample 11)
      -
      - extracted
    * - im3_improvement, tt
      - >= 15 dB
-     - 36.0
+     - 38.6
      -
-     - 20.0 (ff, 1.98 V, -40 C)
+     - 19.1 (ff, 1.98 V, -40 C)
      - extracted
-   * - im3_stretch (stretch)
+   * - im3_stretch
      - <= -55 dBc
      - -61.8
-     - -54.1 (slow_cold), unmet
-     - -50.0, unmet
+     - -53.8 (slow_cold), unmet
+     - -50.2, unmet
      - extracted
-   * - im3_ff_lv_hot, im3_ff_hv_cold, im3_ss_lv_hot
+   * - im3_ff_lv_hot (ff, 1.62 V, 85 C)
      - <= -44 dBc
      -
-     - -54.6, -50.0, -55.2
+     - -54.0
+     -
+     - extracted
+   * - im3_ff_hv_cold (ff, 1.98 V, -40 C)
+     - <= -44 dBc
+     -
+     - -50.2
+     -
+     - extracted
+   * - im3_ss_lv_hot (ss, 1.62 V, 85 C)
+     - <= -44 dBc
+     -
+     - -55.2
      -
      - extracted
    * - amp_ratio
      - -2 to 2 %
-     - -0.15
-     - -0.42 (fast_hot)
-     - -0.78 (ff, 1.62 V, 85 C)
+     - -0.13
+     - -0.40 (fast_hot)
+     - -0.74 (ff, 1.62 V, 85 C)
      - extracted
    * - fc_1mhz
      - 0.99 to 1.01 MHz
      - 1.0001
-     - 0.9996 (fast_hot)
+     - 0.9997 (fast_hot)
      -
      - extracted
    * - fc_4mhz
      - 3.96 to 4.04 MHz
      - 4.002
-     - 4.003 (slow_cold)
+     - 4.002 (slow_cold)
      -
      - extracted
    * - gain_1mhz
      - -0.5 to 0.5 dB
-     - -0.36
-     - -0.39 (fast_hot)
-     - -0.47 (ff, 1.62 V, -40 C)
+     - -0.37
+     - -0.41 (fast_hot)
+     - -0.49 (ff, 1.62 V, -40 C)
      - extracted
    * - peak_1mhz
      - -0.5 to 0.5 dB
-     - -0.10
-     - -0.31 (slow_cold)
-     - -0.31 (slow_cold)
+     - -0.12
+     - -0.34 (slow_cold)
+     - -0.34 (slow_cold)
      - extracted
    * - gain_4mhz
      - -0.5 to 0.5 dB
-     - +0.30
+     - +0.29
      - +0.38 (fast_hot)
-     - +0.497 (ss, 1.62 V, 85 C)
+     - +0.49 (ss, 1.62 V, 85 C)
      - extracted
    * - peak_4mhz
      - -0.5 to 0.5 dB
-     - -0.04
-     - +0.23 (fast_hot)
-     - -0.34 (ss, 1.98 V, -40 C)
+     - -0.05
+     - +0.22 (fast_hot)
+     - -0.36 (ss, 1.98 V, -40 C)
      - extracted
-   * - peak_4mhz_ss_hv_cold, gain_4mhz_ss_lv_hot
+   * - peak_4mhz_ss_hv_cold (ss, 1.98 V, -40 C)
      - -0.5 to 0.5 dB
      -
-     - -0.34, +0.497
+     - -0.36
      -
      - extracted
-   * - noise_stretch (stretch), 1 MHz setting
+   * - gain_4mhz_ss_lv_hot (ss, 1.62 V, 85 C)
+     - -0.5 to 0.5 dB
+     -
+     - +0.49
+     -
+     - extracted
+   * - noise_stretch, 1 MHz setting
      - <= 100 uVrms
-     - 465
-     - 513 (fast_hot), unmet
+     - 468, unmet
+     - 517 (fast_hot), unmet
      -
      - extracted, .noise
    * - power, tt
      - <= 6 mW
-     - 3.55
+     - 3.58
      -
      -
      - extracted
    * - pd_current, fast_hot
      - <= 2 uA
      -
-     - 1.24, of which the sequencer 0.11
+     - 1.24
      -
      - extracted, routed
    * - wakeup
      - <= 5 us
-     - 2.70
+     - 2.60
      - 3.00 (fast_hot)
-     - 2.90 (slow_cold), with the co-simulated sequencer
+     - 3.00 (fast_hot); not measured at ff, 1.98 V, -40 C
      - extracted, routed
    * - hold_feedthrough
      - <= -30 dB
-     - -50.1
-     - -41.6 (slow_cold)
-     - -44.8 (ss, 1.62 V, 85 C), with the co-simulated sequencer
+     - -48.3
+     - -33.2 (slow_cold)
+     - -30.8 (ss, 1.62 V, 85 C); not measured at ff, 1.98 V, -40 C
      - extracted, routed
    * - function_typical, tt
      - >= 35 dB
@@ -247,36 +266,36 @@ low).
    * - function
      - >= 35 dB
      - 37.5
-     - 36.2 (slow_cold)
+     - 36.1 (slow_cold)
      -
      - extracted, routed
    * - stability
      - >= 45 deg
-     - 62.8
-     - 59.5 (fast_hot)
-     - 55.7 (ff, 1.62 V, 85 C)
-     - schematic gm_lin
+     - 61.3
+     - 55.7 (fast_hot)
+     - 52.5 (ff, 1.62 V, 85 C)
+     - extracted, loops cut
    * - startup
      - <= 10 us
-     - 1.37
-     - 1.55 (slow_cold)
+     - 1.62
+     - 1.70 (slow_cold)
      -
      - extracted
    * - model_im3
      - -3 to 3 dB
-     - -1.66
-     - +2.71 (fast_hot)
+     - -1.80
+     - +4.19 (fast_hot), unmet
      -
      - model against extracted
    * - model_im3_own
      - <= -44 dBc
-     - -63.5
-     - -55.3 (slow_cold)
+     - -63.6
+     - -54.9 (slow_cold)
      -
      - model
    * - model_peak, tt
      - -0.5 to 0.5 dB
-     - +0.07
+     - +0.05
      -
      -
      - model
@@ -299,22 +318,26 @@ low).
      -
      - routed
 
-The drawn cells' own configuration, signoff/gm_lin.toml, ended SIGNOFF
-PASS in the same run, with zero DRC errors, an LVS match for both cells,
-its planted layout fault caught and the gm_lin bench within its own
--47 dBc row. The planted faults of signoff/hpf.toml (aux_gain_1,
-seq_hold_with_pd and mirror_length) were caught in that run. The 100
-mismatch samples of ``make mismatch`` on commit 352c31c read -48.8 dBc at
-worst, -59.7 dBc mean and 2.89 dB sigma (doc/crossings.rst).
+The drawn cells' configurations (gm_lin.toml, blk_bias.toml,
+blk_signal.toml, blk_vddi_reg.toml) and the drawn section's
+(hpf_layout.toml) ended SIGNOFF PASS in the same run, each with zero DRC
+errors, an LVS match and its rows met, and both planted layout faults
+were caught (doc/layout.rst). signoff/hpf.toml ended SIGNOFF OPEN, with
+model_im3 at fast_hot its only miss, listed in signoff/pending. Its
+planted faults (aux_gain_1, seq_hold_with_pd and mirror_length) were
+caught in that run. The 100 mismatch samples of ``make mismatch`` on
+commit 352c31c, with only gm_lin extracted, read -48.8 dBc at worst,
+-59.7 dBc mean and 2.89 dB sigma (doc/crossings.rst).
 
 6. Curves
 ---------
 
 The plots below are drawn by ``python3 doc/plots/plot_results.py
 build/signoff/hpf/spec build/linearity/linearity.csv`` from the records
-of the CI run of commit a778773 and of ``make linearity`` on the
-sources committed with this datasheet, and the layout plot by
-``make layout-plot``.
+of the CI run of commit a778773, with only gm_lin extracted, and of
+``make linearity`` on the sources committed with this datasheet, and the
+layout plots by ``make layout-plot``. The result plots have not been
+drawn again from the run with every leaf extracted.
 
 The response at both settings, with the extracted gm_lin, is shown
 against the ideal 1 dB-ripple Chebyshev response at tt.
@@ -510,7 +533,7 @@ The points below are needed to place the macro in a receiver.
 
 - IREF sets the cutoff alone and must be trimmed or servoed by the user:
   the tables of doc/crossings.rst give the IREF that puts the cutoff at 1
-  and 4 MHz at each point of the range (14 to 28 uA and 64 to 127 uA).
+  and 4 MHz at each point of the range (14 to 27 uA and 65 to 127 uA).
   The benches source it from a pfet mirror on VDD, and in power-down the
   macro's series switch opens it.
 - IN is AC coupled through R1 and C1 and sits at the DC level of its
@@ -541,23 +564,23 @@ to OUT. The table below lists both, with their difference, from
 (extracted gm_lin, every other block from its schematic). No row applies
 to them yet.
 
-===========  ======  ===========  ===========  ==========
-corner       f (MHz) IN to OUT    VDD to OUT   difference
-                     (dB)         (dB)         (dB)
-===========  ======  ===========  ===========  ==========
-tt           0.1     -58.9        -18.2        -40.7
-tt           1       -20.8        -12.5        -8.3
-tt           4       -0.04        -6.9         6.8
-tt           10      +0.81        -22.9        23.7
-slow_cold    0.1     -56.9        -3.7         -53.2
-slow_cold    1       -19.6        -3.3         -16.2
-slow_cold    4       -0.06        -6.9         6.8
-slow_cold    10      +0.86        -20.3        21.2
-fast_hot     0.1     -60.1        -17.5        -42.6
-fast_hot     1       -21.9        -12.6        -9.2
-fast_hot     4       +0.22        -6.9         7.1
-fast_hot     10      +0.89        -24.5        25.4
-===========  ======  ===========  ===========  ==========
+===========  =========  ===========  ===========  ==========
+corner       f (MHz)    IN to OUT    VDD to OUT   difference
+                        (dB)         (dB)         (dB)
+===========  =========  ===========  ===========  ==========
+tt           0.1        -58.9        -18.2        -40.7
+tt           1          -20.8        -12.5        -8.3
+tt           4          -0.04        -6.9         6.8
+tt           10         +0.81        -22.9        23.7
+slow_cold    0.1        -56.9        -3.7         -53.2
+slow_cold    1          -19.6        -3.3         -16.2
+slow_cold    4          -0.06        -6.9         6.8
+slow_cold    10         +0.86        -20.3        21.2
+fast_hot     0.1        -60.1        -17.5        -42.6
+fast_hot     1          -21.9        -12.6        -9.2
+fast_hot     4          +0.22        -6.9         7.1
+fast_hot     10         +0.89        -24.5        25.4
+===========  =========  ===========  ===========  ==========
 
 The supply reaches OUT through signal ground. VM is the switching point
 of a replica inverter on VDDI, so it follows VDDI, and the section's X and

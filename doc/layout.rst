@@ -447,11 +447,11 @@ Magic's full rules, and for LVS with Magic and Netgen against the
 schematic that mk/lvs.py writes. It then runs the benches of the cell's
 configuration on the project's extraction at tt, slow_cold and fast_hot.
 
-The leaves were signed off by ``signoff run signoff/blk_bias.toml -j 2``,
-``signoff run signoff/blk_signal.toml -j 2`` and
-``signoff run signoff/blk_vddi_reg.toml -j 2``, run on 2026-12-25 on the
-tree of commit b5e25e1. All three ended SIGNOFF PASS, with zero DRC errors
-in both decks and an LVS match for each cell. Their rows are listed below
+The leaves are signed off by signoff/blk_bias.toml, signoff/blk_signal.toml
+and signoff/blk_vddi_reg.toml, which ``make test`` runs. In the CI run of
+commit 8fe8cb4 (``.ci/run`` in a fresh clone, 2026-12-25) all three ended
+SIGNOFF PASS, with zero DRC errors in both decks and an LVS match for each
+cell. Their rows are listed below
 with the worst figure of the three corners, its corner and the range over
 the three.
 
@@ -529,11 +529,9 @@ the six inverter amplifiers, which are drawn only inside gm_lin.
 ``signoff run signoff/gm_lin.toml`` checks gm_lin_n and gm_lin_p in the
 same way against the schematic that mk/lvs.py writes from
 spice/gm_lin_*.spice and the amplifier and unit netlists, and runs the
-gm_lin bench. The CI run of commit 352c31c in a fresh clone ended SIGNOFF
-PASS with the figures below, and the CI runs of e4fc3c4 and cb87b4f gave
-the same. The configuration has since taken the other leaves from their
-extractions for the IREF search of its bench, and no run of it in that
-form is recorded here.
+gm_lin bench, whose IREF search runs the whole section with the other
+leaves extracted. The CI run of commit 8fe8cb4 ended SIGNOFF PASS with the
+figures below.
 
 ==========================  ===========================
 figure                      value
@@ -541,7 +539,7 @@ figure                      value
 DRC errors                  0 (both cells)
 LVS                         match (both cells)
 wiring capacitance          2,025 fF (each cell)
-gm_lin IM3, limit -47 dBc   -64.0 (tt), -59.2 (slow_cold), -59.8 (fast_hot) dBc
+gm_lin IM3, limit -47 dBc   -63.0 (tt), -60.6 (slow_cold), -59.5 (fast_hot) dBc
 planted fault layout_cross  caught by lvs
 ==========================  ===========================
 

@@ -17,11 +17,12 @@ source [file join [file dirname [info script]] draw.tcl]
 # --------------------------------------------------------------------------
 #  Short-gate strips
 # --------------------------------------------------------------------------
-# A gate under 0.33 um cannot hold its own contact, so comb joins every
-# gate of the strip (one net) with a poly bar above the diffusion and
+# A gate under 0.33 um cannot hold its own contact, so comb_slots joins
+# every gate of the strip (one net) with a poly bar above the diffusion and
 # contacts the bar. Tokens are source/drain nets only, with a gate between
-# each pair. A bus named - keeps its slot empty, as in strip.
-proc comb {name kind x0 y0 w length gate tokens snets rails} {
+# each pair. A bus named - keeps its slot empty, as in strip, which comb
+# of draw.tcl does not allow.
+proc comb_slots {name kind x0 y0 w length gate tokens snets rails} {
     global KIND PITCH bus strips
     lassign $KIND($kind) device diff cont
     set gy    [expr {$y0 + $w + 1.0}]
@@ -104,7 +105,7 @@ proc resistor {xc yb yt} {
 # Md mirrors into every unit's tails, so it has their geometry: 10 um
 # fingers at L = 1 as doublets on shared VSS contacts, a dummy at each end.
 set ya [expr {[reach 2]}]
-set sw_right [comb sw nlvt 1.2 $ya 10.0 0.15 pdb {iref nb iref nb iref} {nb iref} {}]
+set sw_right [comb_slots sw nlvt 1.2 $ya 10.0 0.15 pdb {iref nb iref nb iref} {nb iref} {}]
 
 set md_tokens {vss 1/vss vss}
 foreach i {0 1} { lappend md_tokens 1/nb nb 1/nb vss }
@@ -118,8 +119,8 @@ set rail_a [strip_get md grail]
 #  Row B: gating devices and Mf
 # ==========================================================================
 set yb [expr {$rail_a + [reach 2]}]
-comb i1 n 1.2 $yb 0.42 0.15 pd {pdb vss} {pdb -} {vss}
-comb pdn n 3.3 $yb 1.0 0.15 pd {nb vss nbf} {nbf nb} {vss}
+comb_slots i1 n 1.2 $yb 0.42 0.15 pd {pdb vss} {pdb -} {vss}
+comb_slots pdn n 3.3 $yb 1.0 0.15 pd {nb vss nbf} {nbf nb} {vss}
 
 set mf_tokens {vss 1/vss vss 1/nbf nbf 1/nbf vss 1/vss vss}
 set mf_right [strip mf n 6.2 $yb 1.0 $mf_tokens {nbf} {nbf -} {vss}]
@@ -206,10 +207,4 @@ pin nbf  m3 $nbf_x [on_riser $nbf_x]
 
 buses
 shorts
-
-# --------------------------------------------------------------------------
-#  Output
-# --------------------------------------------------------------------------
-select top cell
-file mkdir $outdir
-gds write $outdir/$top.gds
+finish

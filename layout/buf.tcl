@@ -41,17 +41,8 @@ set wx1 $x0
 set wy1 [expr {$dnw_y1 + 1.26}]
 set pright [strip p nlvt [expr {$wx1 + 1.2}] [expr {$wy1 + 0.225 + [reach 2]}] 6.0 $ptokens {in fb} {d1 out} {tail}]
 set well [list $wx1 $wy1 [expr {$pright + 1.2}] [expr {[strip_get p grail] + 0.225}]]
-ring p {*}$well
-lassign $well x1 y1 x2 y2
-set dnw [list [expr {$x1 - 1.26}] [expr {$y1 - 1.26}] [expr {$x2 + 1.26}] [expr {$y2 + 1.26}]]
+lassign [pocket {*}$well] dnw dnring
 lassign $dnw x1 y1 x2 y2
-r dnwell $x1 $y1 $x2 $y2
-r nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y1 + 1.03}]
-r nwell [expr {$x1 - 0.4}] [expr {$y2 - 1.03}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
-r nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x1 + 1.03}] [expr {$y2 + 0.4}]
-r nwell [expr {$x2 - 1.03}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
-set dnring [list [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]]
-ring n {*}$dnring
 
 # ==========================================================================
 #  Tail
@@ -104,13 +95,9 @@ pin out  m3 $xout [on_riser $xout]
 
 # probe labels, text only
 foreach {net x} [list d1 $xd1 tail $xtail] {
-    box values [u $x] [u [on_riser $x]] [u $x] [u [on_riser $x]]
-    label $net c m3
+    probe $net $x
 }
 
 buses
 shorts
-
-select top cell
-file mkdir $outdir
-gds write $outdir/$top.gds
+finish

@@ -95,10 +95,4 @@ pin vm   m2 [on_bus mf,g,vm] [busy mf,g,vm]
 
 buses
 shorts
-
-# --------------------------------------------------------------------------
-#  Output
-# --------------------------------------------------------------------------
-select top cell
-file mkdir $outdir
-gds write $outdir/$top.gds
+finish

@@ -263,3 +263,109 @@ proc mim {x y size} {
     r mimcapcontact [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
     r m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x2 - 0.195}] [expr {$y2 - 0.195}]
 }
+
+# --------------------------------------------------------------------------
+#  Short-gate strip
+# --------------------------------------------------------------------------
+# strip cannot contact a gate shorter than 0.33 um, so fingers of one gate
+# net under that length are joined by a poly bar above the diffusion,
+# contacted at every finger and bused from every other one. Tokens name
+# the source/drain columns; a gate of the given length lies between each
+# two. Buses and rails follow strip.
+proc comb {name kind x0 y0 w length tokens gnet snets rails} {
+    global KIND PITCH bus strips
+    lassign $KIND($kind) gate diff cont
+    set ns [llength $snets]
+    set gbus  [expr {$y0 + $w + 1.0}]
+    set srail [expr {$y0 - 0.6 - ($ns - 1) * $PITCH - 0.9}]
+    dict set strips $name [dict create grail [expr {$gbus + 0.9}] srail $srail]
+    set bus($name,g,$gnet) [list $gbus {}]
+    for {set i 0} {$i < $ns} {incr i} {
+        set bus($name,s,[lindex $snets $i]) [list [expr {$y0 - 0.6 - $i * $PITCH}] {}]
+    }
+
+    set x $x0
+    set centres {}
+    set count [llength $tokens]
+    for {set i 0} {$i < $count} {incr i} {
+        set net [lindex $tokens $i]
+        set xc [expr {$x + 0.145}]
+        r li    [expr {$xc - 0.085}] [expr {$y0 - 0.02}] [expr {$xc + 0.085}] [expr {$y0 + $w + 0.02}]
+        r $cont [expr {$xc - 0.085}] [expr {$y0 + 0.06}] [expr {$xc + 0.085}] [expr {$y0 + $w - 0.06}]
+        r viali [expr {$xc - 0.085}] [expr {$y0 + 0.06}] [expr {$xc + 0.085}] [expr {$y0 + $w - 0.06}]
+        r m1    [expr {$xc - 0.115}] $y0 [expr {$xc + 0.115}] [expr {$y0 + $w}]
+        if {[lsearch $rails $net] >= 0} {
+            vwire m1 $xc [expr {$y0 + $w}] $srail 0.26
+        } else {
+            set target [lindex $bus($name,s,$net) 0]
+            vwire m1 $xc [expr {$y0 + $w}] $target 0.26
+            via1 $xc $target
+            lset bus($name,s,$net) 1 [concat [lindex $bus($name,s,$net) 1] $xc]
+        }
+        set x [expr {$x + 0.29}]
+        if {$i == $count - 1} { break }
+        set x2 [expr {$x + $length}]
+        r poly $x [expr {$y0 - 0.13}] $x2 [expr {$y0 + $w + 0.55}]
+        r $gate $x $y0 $x2 [expr {$y0 + $w}]
+        lappend centres [expr {($x + $x2) / 2.0}]
+        set x $x2
+    }
+    r $diff $x0 $y0 $x [expr {$y0 + $w}]
+
+    # poly bar, its contacts and the met1 bar over them
+    set first [lindex $centres 0]
+    set last  [lindex $centres end]
+    set half  [expr {$length / 2.0}]
+    r poly [expr {$first - $half - 0.1}] [expr {$y0 + $w + 0.2}] [expr {$last + $half + 0.1}] [expr {$y0 + $w + 0.55}]
+    r li   [expr {$first - 0.165}] [expr {$y0 + $w + 0.25}] [expr {$last + 0.165}] [expr {$y0 + $w + 0.5}]
+    r m1   [expr {$first - 0.145}] [expr {$y0 + $w + 0.22}] [expr {$last + 0.145}] [expr {$y0 + $w + 0.53}]
+    set k 0
+    foreach xc $centres {
+        r pc    [expr {$xc - 0.085}] [expr {$y0 + $w + 0.29}] [expr {$xc + 0.085}] [expr {$y0 + $w + 0.46}]
+        r viali [expr {$xc - 0.085}] [expr {$y0 + $w + 0.29}] [expr {$xc + 0.085}] [expr {$y0 + $w + 0.46}]
+        if {$k % 2 == 0} {
+            vwire m1 $xc [expr {$y0 + $w + 0.3}] $gbus 0.26
+            via1 $xc $gbus
+            lset bus($name,g,$gnet) 1 [concat [lindex $bus($name,g,$gnet) 1] $xc]
+        }
+        incr k
+    }
+    dict set strips $name left $x0
+    dict set strips $name right $x
+    return $x
+}
+
+# --------------------------------------------------------------------------
+#  Isolated p-well
+# --------------------------------------------------------------------------
+# A p-tap ring on the well box, deep n-well 1.26 um outside it, its n-well
+# frame and an n-tap ring. Returns the deep n-well box and the n-tap ring.
+proc pocket {x1 y1 x2 y2} {
+    ring p $x1 $y1 $x2 $y2
+    set dnw [list [expr {$x1 - 1.26}] [expr {$y1 - 1.26}] [expr {$x2 + 1.26}] [expr {$y2 + 1.26}]]
+    lassign $dnw x1 y1 x2 y2
+    r dnwell $x1 $y1 $x2 $y2
+    r nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y1 + 1.03}]
+    r nwell [expr {$x1 - 0.4}] [expr {$y2 - 1.03}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    r nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x1 + 1.03}] [expr {$y2 + 0.4}]
+    r nwell [expr {$x2 - 1.03}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    set tap [list [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]]
+    ring n {*}$tap
+    return [list $dnw $tap]
+}
+
+# --------------------------------------------------------------------------
+#  Probe labels and output
+# --------------------------------------------------------------------------
+# a text label on a riser at x, no port: an inner net that benches read
+proc probe {net x} {
+    box values [u $x] [u [on_riser $x]] [u $x] [u [on_riser $x]]
+    label $net c m3
+}
+
+proc finish {} {
+    global outdir top
+    select top cell
+    file mkdir $outdir
+    gds write $outdir/$top.gds
+}

@@ -145,17 +145,8 @@ set xdx [expr {[strip_get nt right] + 4.0}]
 set xdy [expr {([strip_get nt srail] + [strip_get nt grail]) / 2.0 - 4.095}]
 set xright [strip xd nlvt [expr {$xdx + 1.2}] [expr {$xdy + 0.225 + [reach 0]}] 5.0 $xdum_tokens {tapc} {} {ref}]
 set xdring [list $xdx $xdy [expr {$xright + 1.2}] [expr {[strip_get xd grail] + 0.225}]]
-ring p {*}$xdring
-lassign $xdring x1 y1 x2 y2
-set dnw [list [expr {$x1 - 1.26}] [expr {$y1 - 1.26}] [expr {$x2 + 1.26}] [expr {$y2 + 1.26}]]
+lassign [pocket {*}$xdring] dnw xdn
 lassign $dnw x1 y1 x2 y2
-r dnwell $x1 $y1 $x2 $y2
-r nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y1 + 1.03}]
-r nwell [expr {$x1 - 0.4}] [expr {$y2 - 1.03}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
-r nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x1 + 1.03}] [expr {$y2 + 0.4}]
-r nwell [expr {$x2 - 1.03}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
-set xdn [list [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]]
-ring n {*}$xdn
 set nright [expr {max($nright, $x2 + 0.4 + 1.0)}]
 
 foreach y $nrails { tapbar p $nx0 [expr {$y - 0.225}] $nright [expr {$y + 0.225}] }
@@ -518,16 +509,9 @@ pin ncas m2 [on_bus nc,g,ncas] [busy nc,g,ncas]
 # project's own extraction names them.
 foreach {net name} {tap1 tap1 tapc tapc o1 amp1 oc ampc sum1 sum1 sumc sumc} {
     set x [track $rchannel $rnodes $net]
-    box values [u $x] [u [on_riser $x]] [u $x] [u [on_riser $x]]
-    label $name c m3
+    probe $name $x
 }
 
 buses
 shorts
-
-# --------------------------------------------------------------------------
-#  Output
-# --------------------------------------------------------------------------
-select top cell
-file mkdir $outdir
-gds write $outdir/$top.gds
+finish

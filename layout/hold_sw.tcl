@@ -13,78 +13,6 @@ load $top
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# --------------------------------------------------------------------------
-#  Short-gate strip
-# --------------------------------------------------------------------------
-# strip cannot contact a gate shorter than 0.33 um, so fingers of one gate
-# net under that length are joined by a poly bar above the diffusion,
-# contacted at every finger and bused from every other one. Tokens name
-# the source/drain columns; a gate of the given length lies between each
-# two. Buses and rails follow strip.
-proc comb {name kind x0 y0 w length tokens gnet snets rails} {
-    global KIND PITCH bus strips
-    lassign $KIND($kind) gate diff cont
-    set ns [llength $snets]
-    set gbus  [expr {$y0 + $w + 1.0}]
-    set srail [expr {$y0 - 0.6 - ($ns - 1) * $PITCH - 0.9}]
-    dict set strips $name [dict create grail [expr {$gbus + 0.9}] srail $srail]
-    set bus($name,g,$gnet) [list $gbus {}]
-    for {set i 0} {$i < $ns} {incr i} {
-        set bus($name,s,[lindex $snets $i]) [list [expr {$y0 - 0.6 - $i * $PITCH}] {}]
-    }
-
-    set x $x0
-    set centres {}
-    set count [llength $tokens]
-    for {set i 0} {$i < $count} {incr i} {
-        set net [lindex $tokens $i]
-        set xc [expr {$x + 0.145}]
-        r li    [expr {$xc - 0.085}] [expr {$y0 - 0.02}] [expr {$xc + 0.085}] [expr {$y0 + $w + 0.02}]
-        r $cont [expr {$xc - 0.085}] [expr {$y0 + 0.06}] [expr {$xc + 0.085}] [expr {$y0 + $w - 0.06}]
-        r viali [expr {$xc - 0.085}] [expr {$y0 + 0.06}] [expr {$xc + 0.085}] [expr {$y0 + $w - 0.06}]
-        r m1    [expr {$xc - 0.115}] $y0 [expr {$xc + 0.115}] [expr {$y0 + $w}]
-        if {[lsearch $rails $net] >= 0} {
-            vwire m1 $xc [expr {$y0 + $w}] $srail 0.26
-        } else {
-            set target [lindex $bus($name,s,$net) 0]
-            vwire m1 $xc [expr {$y0 + $w}] $target 0.26
-            via1 $xc $target
-            lset bus($name,s,$net) 1 [concat [lindex $bus($name,s,$net) 1] $xc]
-        }
-        set x [expr {$x + 0.29}]
-        if {$i == $count - 1} { break }
-        set x2 [expr {$x + $length}]
-        r poly $x [expr {$y0 - 0.13}] $x2 [expr {$y0 + $w + 0.55}]
-        r $gate $x $y0 $x2 [expr {$y0 + $w}]
-        lappend centres [expr {($x + $x2) / 2.0}]
-        set x $x2
-    }
-    r $diff $x0 $y0 $x [expr {$y0 + $w}]
-
-    # poly bar, its contacts and the met1 bar over them
-    set first [lindex $centres 0]
-    set last  [lindex $centres end]
-    set half  [expr {$length / 2.0}]
-    r poly [expr {$first - $half - 0.1}] [expr {$y0 + $w + 0.2}] [expr {$last + $half + 0.1}] [expr {$y0 + $w + 0.55}]
-    r li   [expr {$first - 0.165}] [expr {$y0 + $w + 0.25}] [expr {$last + 0.165}] [expr {$y0 + $w + 0.5}]
-    r m1   [expr {$first - 0.145}] [expr {$y0 + $w + 0.22}] [expr {$last + 0.145}] [expr {$y0 + $w + 0.53}]
-    set k 0
-    foreach xc $centres {
-        r pc    [expr {$xc - 0.085}] [expr {$y0 + $w + 0.29}] [expr {$xc + 0.085}] [expr {$y0 + $w + 0.46}]
-        r viali [expr {$xc - 0.085}] [expr {$y0 + $w + 0.29}] [expr {$xc + 0.085}] [expr {$y0 + $w + 0.46}]
-        if {$k % 2 == 0} {
-            vwire m1 $xc [expr {$y0 + $w + 0.3}] $gbus 0.26
-            via1 $xc $gbus
-            lset bus($name,g,$gnet) 1 [concat [lindex $bus($name,g,$gnet) 1] $xc]
-        }
-        incr k
-    }
-    dict set strips $name left $x0
-    dict set strips $name right $x
-    return $x
-}
-
-
 # ==========================================================================
 #  Switches
 # ==========================================================================
@@ -146,7 +74,4 @@ label holdb c m3
 
 buses
 shorts
-
-select top cell
-file mkdir $outdir
-gds write $outdir/$top.gds
+finish

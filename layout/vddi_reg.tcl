@@ -452,16 +452,9 @@ foreach net {vm vddi pd} { pin $net m3 [at $net] [on_riser [at $net]] }
 # name, and stability opens the core loop at PG
 foreach net {ref pg} {
     set x [at $net]
-    box values [u $x] [u [on_riser $x]] [u $x] [u [on_riser $x]]
-    label $net c m3
+    probe $net $x
 }
 
 buses
 shorts
-
-# --------------------------------------------------------------------------
-#  Output
-# --------------------------------------------------------------------------
-select top cell
-file mkdir $outdir
-gds write $outdir/$top.gds
+finish

@@ -85,10 +85,4 @@ pin vm   m3 $xv [on_riser $xv]
 
 buses
 shorts
-
-# --------------------------------------------------------------------------
-#  Output
-# --------------------------------------------------------------------------
-select top cell
-file mkdir $outdir
-gds write $outdir/$top.gds
+finish

@@ -39,7 +39,7 @@ The macro `hpf` (spice/hpf.spice) has the ports below.
 |------|-----------|----------|
 | in   | input  | signal input, AC coupled through R1 and C1; the benches drive it from 50 ohm |
 | out  | output | filtered output, drives the next section's input |
-| iref | input  | reference current sourced into the macro, about 20 uA (1 MHz) and 92 uA (4 MHz) at tt, 14 to 27 uA and 64 to 127 uA over the ten grid points (make crossings on commit e4fc3c4) |
+| iref | input  | reference current sourced into the macro, about 20 uA (1 MHz) and 92 uA (4 MHz) at tt, 14 to 27 uA and 65 to 127 uA over the ten grid points (make crossings on commit b5e25e1) |
 | pd   | input  | power-down, active high |
 | hold | input  | X and Y tied to signal ground and OUT held at signal ground, active high |
 | vdd  | supply | 1.62 to 1.98 V |
@@ -58,45 +58,55 @@ The sequencer `hpf_seq` (rtl/hpf_seq.sv) has the ports below.
 
 ## 3. Results
 
-The table gives the rows of the specification and of the project with their limits, their figures at tt and at the worst corner or grid point, and their state; doc/datasheet.rst gives the same table with each figure's view. The corner figures come from the CI run of commit a778773 in a fresh clone with an empty HOME on 2026-12-25 (`.ci/run`, 00:20 to 01:00 UTC), with gm_lin_n and gm_lin_p from the project's extraction of the drawn cells and every other block from its schematic. That run took 2,357 s, over the 30 minutes that CI aims at, because two simulations of an earlier wakeup bench ran beside it on the same 8 cores. It ended SIGNOFF PASS for signoff/hpf.toml and for signoff/gm_lin.toml. signoff labels every figure of the models configuration "on the schematic", because its kind judges no layout, but the gm_lin cells in its benches are the extracted ones. The grid figures come from `make crossings` on commit e4fc3c4, whose filter circuit is the same, with the co-simulated sequencer of that commit (doc/crossings.rst). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low).
+The table gives the rows of the specification and of the project with their limits, their figures at tt and at the worst corner or grid point, and their state; doc/datasheet.rst gives the same table with each figure's view. The corner figures come from the CI run of commit 8fe8cb4 in a fresh clone with an empty HOME on 2026-12-25 (`.ci/run`, CI_RUN_TIMES), with every leaf cell from the project's extraction of its drawn layout. signoff/hpf.toml ended SIGNOFF OPEN: every row held except model_im3 at fast_hot, which stands in `signoff/pending`. signoff labels every figure of that configuration "on the schematic", because its kind (models) judges no layout, but the cells in its benches are the extracted ones. The grid figures come from `make crossings` on commit b5e25e1, whose filter circuit is the same (doc/crossings.rst). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low).
 
 | row | limit | tt | worst corner | worst of the ten grid points | state |
 |-----|-------|----|--------------|------------------------------|-------|
-| im3 | <= -44 dBc | -61.8 | -54.1 (slow_cold) | -50.0 (ff, 1.98 V, -40 C) | met |
-| im3_mismatch (16 samples, tt) | <= -44 dBc | -68.1 to -54.1 | -54.1 (sample 7) | | met |
-| im3_improvement (tt) | >= 15 dB | 36.0 | 36.0 | 20.0 (ff, 1.98 V, -40 C) | met |
-| im3_stretch | <= -55 dBc | -61.8 | -54.1 (slow_cold) | -50.0 | stretch, unmet |
-| im3_ff_lv_hot (ff, 1.62 V, 85 C) | <= -44 dBc | | -54.6 | | met |
-| im3_ff_hv_cold (ff, 1.98 V, -40 C) | <= -44 dBc | | -50.0 | | met |
+| im3 | <= -44 dBc | -61.8 | -53.8 (slow_cold) | -50.2 (ff, 1.98 V, -40 C) | met |
+| im3_mismatch (16 samples, tt) | <= -44 dBc | -62.4 to -52.5 | -52.5 (sample 11) | | met |
+| im3_improvement (tt) | >= 15 dB | 38.6 | 38.6 | 19.1 (ff, 1.98 V, -40 C) | met |
+| im3_stretch | <= -55 dBc | -61.8 | -53.8 (slow_cold) | -50.2 | stretch, unmet |
+| im3_ff_lv_hot (ff, 1.62 V, 85 C) | <= -44 dBc | | -54.0 | | met |
+| im3_ff_hv_cold (ff, 1.98 V, -40 C) | <= -44 dBc | | -50.2 | | met |
 | im3_ss_lv_hot (ss, 1.62 V, 85 C) | <= -44 dBc | | -55.2 | | met |
-| amp_ratio | -2 to 2 % | -0.15 | -0.42 (fast_hot) | -0.78 (ff, 1.62 V, 85 C) | met |
-| fc_1mhz | 0.99 to 1.01 MHz | 1.0001 | 0.9996 (fast_hot) | | met |
-| fc_4mhz | 3.96 to 4.04 MHz | 4.002 | 4.003 (slow_cold) | | met |
-| gain_1mhz | -0.5 to 0.5 dB | -0.36 | -0.39 (fast_hot) | -0.47 (ff, 1.62 V, -40 C) | met |
-| peak_1mhz | -0.5 to 0.5 dB | -0.10 | -0.31 (slow_cold) | -0.31 (slow_cold) | met |
-| gain_4mhz | -0.5 to 0.5 dB | +0.30 | +0.38 (fast_hot) | +0.497 (ss, 1.62 V, 85 C) | met |
-| peak_4mhz | -0.5 to 0.5 dB | -0.04 | +0.23 (fast_hot) | -0.34 (ss, 1.98 V, -40 C) | met |
-| peak_4mhz_ss_hv_cold (ss, 1.98 V, -40 C) | -0.5 to 0.5 dB | | -0.34 | | met |
-| gain_4mhz_ss_lv_hot (ss, 1.62 V, 85 C) | -0.5 to 0.5 dB | | +0.497 | | met |
-| noise_stretch (1 MHz setting) | <= 100 uVrms | 465 | 513 (fast_hot) | | stretch, unmet |
-| power (tt) | <= 6 mW | 3.55 | 3.55 | | met |
-| pd_current (fast_hot) | <= 2 uA | | 1.24, of which the routed sequencer 0.11 | | met |
-| wakeup | <= 5 us | 2.70 | 3.00 (fast_hot) | 2.90 (slow_cold) | met |
-| hold_feedthrough | <= -30 dB | -50.1 | -41.6 (slow_cold) | -44.8 (ss, 1.62 V, 85 C) | met |
+| amp_ratio | -2 to 2 % | -0.13 | -0.40 (fast_hot) | -0.74 (ff, 1.62 V, 85 C) | met |
+| fc_1mhz | 0.99 to 1.01 MHz | 1.0001 | 0.9997 (fast_hot) | | met |
+| fc_4mhz | 3.96 to 4.04 MHz | 4.002 | 4.002 (slow_cold) | | met |
+| gain_1mhz | -0.5 to 0.5 dB | -0.37 | -0.41 (fast_hot) | -0.49 (ff, 1.62 V, -40 C) | met |
+| peak_1mhz | -0.5 to 0.5 dB | -0.12 | -0.34 (slow_cold) | -0.34 (slow_cold) | met |
+| gain_4mhz | -0.5 to 0.5 dB | +0.29 | +0.38 (fast_hot) | +0.49 (ss, 1.62 V, 85 C) | met |
+| peak_4mhz | -0.5 to 0.5 dB | -0.05 | +0.22 (fast_hot) | -0.36 (ss, 1.98 V, -40 C) | met |
+| peak_4mhz_ss_hv_cold (ss, 1.98 V, -40 C) | -0.5 to 0.5 dB | | -0.36 | | met |
+| gain_4mhz_ss_lv_hot (ss, 1.62 V, 85 C) | -0.5 to 0.5 dB | | +0.49 | | met |
+| noise_stretch (1 MHz setting) | <= 100 uVrms | 468 | 517 (fast_hot) | | stretch, unmet |
+| power (tt) | <= 6 mW | 3.58 | 3.58 | | met |
+| pd_current (fast_hot) | <= 2 uA | | 1.24 | | met |
+| wakeup | <= 5 us | 2.60 | 3.00 (fast_hot) | 3.00 (fast_hot); not measured at ff, 1.98 V, -40 C (count lost to the time step; 2.80 with trtol = 1) | met where measured |
+| hold_feedthrough | <= -30 dB | -48.3 | -33.2 (slow_cold) | -30.8 (ss, 1.62 V, 85 C) | met where measured |
 | function_typical (tt) | >= 35 dB | 37.5 | 37.5 | | met |
-| function | >= 35 dB | 37.5 | 36.2 (slow_cold) | | met |
-| stability | >= 45 deg | 62.8 | 59.5 (fast_hot) | 55.7 (ff, 1.62 V, 85 C) | met |
-| startup | <= 10 us | 1.37 | 1.55 (slow_cold) | | met |
-| model_im3 | -3 to 3 dB | -1.66 | +2.71 (fast_hot) | | met |
-| model_im3_own (project) | <= -44 dBc | -63.5 | -55.3 (slow_cold) | | met |
-| model_peak (project, tt) | -0.5 to 0.5 dB | +0.07 | | | met |
+| function | >= 35 dB | 37.5 | 36.1 (slow_cold) | | met |
+| stability | >= 45 deg | 61.3 | 55.7 (fast_hot) | 52.5 (ff, 1.62 V, 85 C) | met |
+| startup | <= 10 us | 1.62 | 1.70 (slow_cold) | | met |
+| model_im3 | -3 to 3 dB | -1.80 | +4.19 (fast_hot) | | unmet (pending) |
+| model_im3_own (project) | <= -44 dBc | -63.6 | -54.9 (slow_cold) | | met |
+| model_peak (project, tt) | -0.5 to 0.5 dB | +0.05 | | | met |
 | seq_bench, seq_reset (Icarus) | 0 failures, 0 unknowns | 0, 0 | | | met |
 | seq_setup_slack, seq_hold_slack (routed, 5% derate) | >= 0 ns | 66.6, 0.159 | | | met |
 | seq_violations (routed) | 0 | 0 | | | met |
 
-The drawn cells' own configuration, signoff/gm_lin.toml, ended SIGNOFF PASS in the same CI run: zero DRC errors, an LVS match for both cells, the planted layout fault caught, and the gm_lin bench within its -47 dBc row at the three corners (doc/layout.rst). The three planted circuit and logic faults of signoff/hpf.toml were caught in that run: aux_gain_1 fails amp_ratio, seq_hold_with_pd fails seq_bench, and mirror_length (the units' mirror at L = 3 um) fails model_peak. The row gain_4mhz_ss_lv_hot keeps the grid's tightest response point in CI. The noise figure is an estimate from .noise and includes the load section's noise. The stability bench opens the amplifier loops on schematic views of gm_lin, because the drawn cell has no port at the SUM and GATE joint. `make mismatch` ran 100 samples at tt on commit 352c31c with the extracted gm_lin: IM3 -48.8 dBc at worst (sample 88), -59.7 dBc mean, 2.89 dB sigma (doc/crossings.rst). The model and `make linearity` are described in doc/datasheet.rst, sections 8 and 10.
+The drawn cells' configurations ended SIGNOFF PASS in the same CI run, each with zero DRC errors and an LVS match, as listed below (doc/layout.rst).
 
-The plots below are from the records of the CI run of commit a778773, with the extracted gm_lin, and of `make linearity`.
+| configuration | cells | rows, worst of the three corners | area (um2) |
+|---------------|-------|----------------------------------|------------|
+| gm_lin.toml | gm_lin_n, gm_lin_p | gm_lin_im3 -59.5 dBc (fast_hot, <= -47); planted layout fault caught | 13,936 each |
+| blk_bias.toml | bias, cas_bias, vm_replica | bias_mirror -1.82 %, cas_bias_margin 0.187 V, vm_replica_z10 694 ohm | 898, 672, 1,074 |
+| blk_signal.toml | buf, out_sf, out_hold, hold_sw | buf_gain 0.842, out_sf_gain 1.007, out_hold_feedthrough -55.4 dB, hold_sw_ron 1,115 ohm | 1,013, 4,704, 1,991, 340 |
+| blk_vddi_reg.toml | vddi_reg | vddi_reg_vm 0.969 V | 24,347 |
+| hpf_layout.toml | hpf, the drawn section | hpf_gain_4mhz +0.35 dB, hpf_peak_4mhz +0.15 dB (fast_hot), whole section extracted; planted lead-resistor short caught | 96,901 |
+
+The planted circuit and logic faults of signoff/hpf.toml were caught in that run: aux_gain_1 fails amp_ratio, seq_hold_with_pd fails seq_bench, and mirror_length (the units' mirror at L = 3 um) fails model_peak. The rows with a point in their name keep the grid's tightest points in CI. Every response row holds its limit at every grid point, but the passband gains keep less than 0.1 dB of room at eight of them (signoff/pending, response_room). The noise figure is an estimate from .noise and includes the load section's noise. The stability bench opens the amplifier loops of gm_lin and the reference loop of vddi_reg on views cut from their extractions (mk/sections.py). `make mismatch` ran 100 samples at tt on commit 352c31c, with only gm_lin extracted: IM3 -48.8 dBc at worst (sample 88), -59.7 dBc mean, 2.89 dB sigma (doc/crossings.rst); it has not been run on the revision with every leaf extracted. CI took CI_DURATION on 8 cores, over the 30 minutes that it aims at (signoff/pending, ci_time). The model and `make linearity` are described in doc/datasheet.rst, sections 8 and 10.
+
+The plots below are from the records of the CI run of commit a778773, with only gm_lin extracted, and of `make linearity`; they have not been drawn again from the run with every leaf extracted.
 
 ![response at tt](doc/plots/response_tt.png)
 
