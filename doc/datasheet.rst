@@ -110,7 +110,7 @@ clock                            10 MHz for hpf_seq
 Every row of the specification and of the project is listed below with
 its limit, its figure at tt, at the worst locked corner and at the worst
 of the ten grid points, and its view. The corner figures come from the CI
-run of commit 8fe8cb4 (``.ci/run`` in a fresh clone with an empty HOME,
+run of commit f622596 (``.ci/run`` in a fresh clone with an empty HOME,
 2026-12-25), the grid figures from ``make crossings`` on commit b5e25e1,
 whose filter circuit is the same (doc/crossings.rst). View "extracted"
 means every leaf cell from the project's extraction of its drawn layout,
@@ -562,7 +562,11 @@ of their own, and prints the gain from VDD to OUT beside the gain from IN
 to OUT. The table below lists both, with their difference, from
 ``signoff sim signoff/hpf.toml psrr`` at each corner on commit 7f9f531
 (extracted gm_lin, every other block from its schematic). No row applies
-to them yet.
+to them yet, so ``signoff run`` leaves the bench out. With every leaf
+extracted, ``signoff sim signoff/hpf.toml psrr --corner tt`` on the tree of
+commit b5e25e1 reads -58.7 dB from IN and -18.0 dB from VDD at 0.1 MHz
+(-40.7 dB apart), and -0.05 and -5.2 dB at 4 MHz; the other corners have
+not been run again.
 
 ===========  =========  ===========  ===========  ==========
 corner       f (MHz)    IN to OUT    VDD to OUT   difference

@@ -449,7 +449,7 @@ configuration on the project's extraction at tt, slow_cold and fast_hot.
 
 The leaves are signed off by signoff/blk_bias.toml, signoff/blk_signal.toml
 and signoff/blk_vddi_reg.toml, which ``make test`` runs. In the CI run of
-commit 8fe8cb4 (``.ci/run`` in a fresh clone, 2026-12-25) all three ended
+commit f622596 (``.ci/run`` in a fresh clone, 2026-12-25) all three ended
 SIGNOFF PASS, with zero DRC errors in both decks and an LVS match for each
 cell. Their rows are listed below
 with the worst figure of the three corners, its corner and the range over
@@ -530,7 +530,7 @@ the six inverter amplifiers, which are drawn only inside gm_lin.
 same way against the schematic that mk/lvs.py writes from
 spice/gm_lin_*.spice and the amplifier and unit netlists, and runs the
 gm_lin bench, whose IREF search runs the whole section with the other
-leaves extracted. The CI run of commit 8fe8cb4 ended SIGNOFF PASS with the
+leaves extracted. The CI run of commit f622596 ended SIGNOFF PASS with the
 figures below.
 
 ==========================  ===========================

@@ -58,7 +58,7 @@ The sequencer `hpf_seq` (rtl/hpf_seq.sv) has the ports below.
 
 ## 3. Results
 
-The table gives the rows of the specification and of the project with their limits, their figures at tt and at the worst corner or grid point, and their state; doc/datasheet.rst gives the same table with each figure's view. The corner figures come from the CI run of commit 8fe8cb4 in a fresh clone with an empty HOME on 2026-12-25 (`.ci/run`, CI_RUN_TIMES), with every leaf cell from the project's extraction of its drawn layout. signoff/hpf.toml ended SIGNOFF OPEN: every row held except model_im3 at fast_hot, which stands in `signoff/pending`. signoff labels every figure of that configuration "on the schematic", because its kind (models) judges no layout, but the cells in its benches are the extracted ones. The grid figures come from `make crossings` on commit b5e25e1, whose filter circuit is the same (doc/crossings.rst). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low).
+The table gives the rows of the specification and of the project with their limits, their figures at tt and at the worst corner or grid point, and their state; doc/datasheet.rst gives the same table with each figure's view. The corner figures come from the CI run of commit f622596 in a fresh clone with an empty HOME on 2026-12-25 (`.ci/run`, 08:43 to 09:45 UTC, with nothing else running), with every leaf cell from the project's extraction of its drawn layout. signoff/hpf.toml ended SIGNOFF OPEN: every row held except model_im3 at fast_hot, which stands in `signoff/pending`. signoff labels every figure of that configuration "on the schematic", because its kind (models) judges no layout, but the cells in its benches are the extracted ones. The grid figures come from `make crossings` on commit b5e25e1, whose filter circuit is the same (doc/crossings.rst). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low).
 
 | row | limit | tt | worst corner | worst of the ten grid points | state |
 |-----|-------|----|--------------|------------------------------|-------|
@@ -104,7 +104,7 @@ The drawn cells' configurations ended SIGNOFF PASS in the same CI run, each with
 | blk_vddi_reg.toml | vddi_reg | vddi_reg_vm 0.969 V | 24,347 |
 | hpf_layout.toml | hpf, the drawn section | hpf_gain_4mhz +0.35 dB, hpf_peak_4mhz +0.15 dB (fast_hot), whole section extracted; planted lead-resistor short caught | 96,901 |
 
-The planted circuit and logic faults of signoff/hpf.toml were caught in that run: aux_gain_1 fails amp_ratio, seq_hold_with_pd fails seq_bench, and mirror_length (the units' mirror at L = 3 um) fails model_peak. The rows with a point in their name keep the grid's tightest points in CI. Every response row holds its limit at every grid point, but the passband gains keep less than 0.1 dB of room at eight of them (signoff/pending, response_room). The noise figure is an estimate from .noise and includes the load section's noise. The stability bench opens the amplifier loops of gm_lin and the reference loop of vddi_reg on views cut from their extractions (mk/sections.py). `make mismatch` ran 100 samples at tt on commit 352c31c, with only gm_lin extracted: IM3 -48.8 dBc at worst (sample 88), -59.7 dBc mean, 2.89 dB sigma (doc/crossings.rst); it has not been run on the revision with every leaf extracted. CI took CI_DURATION on 8 cores, over the 30 minutes that it aims at (signoff/pending, ci_time). The model and `make linearity` are described in doc/datasheet.rst, sections 8 and 10.
+The planted circuit and logic faults of signoff/hpf.toml were caught in that run: aux_gain_1 fails amp_ratio, seq_hold_with_pd fails seq_bench, and mirror_length (the units' mirror at L = 3 um) fails model_peak. The rows with a point in their name keep the grid's tightest points in CI. Every response row holds its limit at every grid point, but the passband gains keep less than 0.1 dB of room at eight of them (signoff/pending, response_room). The noise figure is an estimate from .noise and includes the load section's noise. The stability bench opens the amplifier loops of gm_lin and the reference loop of vddi_reg on views cut from their extractions (mk/sections.py). `make mismatch` ran 100 samples at tt on commit 352c31c, with only gm_lin extracted: IM3 -48.8 dBc at worst (sample 88), -59.7 dBc mean, 2.89 dB sigma (doc/crossings.rst); it has not been run on the revision with every leaf extracted. CI took 3,750 s on 8 cores, over the 30 minutes that it aims at (signoff/pending, ci_time). The model and `make linearity` are described in doc/datasheet.rst, sections 8 and 10.
 
 The plots below are from the records of the CI run of commit a778773, with only gm_lin extracted, and of `make linearity`; they have not been drawn again from the run with every leaf extracted.
 
@@ -133,7 +133,7 @@ make sim
 make test
 ```
 
-`make test` is the project's test command, which `.ci/run` calls. It runs pytest on the measurement scripts, the model fit and the Verilog-A blocks, prints `signoff/pending`, draws and extracts every cell and the section, and runs `signoff run` on every configuration in signoff/ side by side: hpf.toml (the specification's rows), hpf_layout.toml (the drawn section), gm_lin.toml and the three blk_*.toml of the drawn leaves, printing the others' reports after hpf's. The psrr bench of hpf.toml prints the supply rejection at the three corners with no row yet (doc/datasheet.rst, section 12). Three longer records run outside CI: `make crossings` runs the main benches over the ten points of the range in doc/crossings.rst, `make mismatch` runs im3 at tt with 100 mismatch samples and prints the worst, the mean and the spread, and `make linearity` sweeps the model's IM3 against tone level and placement at both settings and checks two points against the transistors (doc/datasheet.rst, section 8).
+`make test` is the project's test command, which `.ci/run` calls. It runs pytest on the measurement scripts, the model fit and the Verilog-A blocks, prints `signoff/pending`, draws and extracts every cell and the section, and runs `signoff run` on every configuration in signoff/ side by side: hpf.toml (the specification's rows), hpf_layout.toml (the drawn section), gm_lin.toml and the three blk_*.toml of the drawn leaves, printing the others' reports after hpf's. The psrr bench of hpf.toml has no row yet, so `signoff run` leaves it out; `signoff sim signoff/hpf.toml psrr --corner CORNER` prints the supply rejection (doc/datasheet.rst, section 12). Three longer records run outside CI: `make crossings` runs the main benches over the ten points of the range in doc/crossings.rst, `make mismatch` runs im3 at tt with 100 mismatch samples and prints the worst, the mean and the spread, and `make linearity` sweeps the model's IM3 against tone level and placement at both settings and checks two points against the transistors (doc/datasheet.rst, section 8).
 
 The project needs these tools on the machine: ngspice 45, OpenVAF, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff` means signed off. While rows stand in `signoff/pending`, it ends with SIGNOFF OPEN.
 
