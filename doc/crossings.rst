@@ -87,6 +87,10 @@ The figures below come from ``make crossings`` on commit b5e25e1, in a
 fresh clone, with every leaf cell from the project's extraction of its
 drawn layout (doc/layout.rst) and the section wired by spice/hpf.spice,
 from 06:01 to 07:40 UTC with five and then seven runs at a time. The
+commits after b5e25e1 change no simulated netlist: the schematics of
+bias, out_sf and out_hold took their drawn resistor units, which the
+benches do not read, and the layout scripts were reorganized with every
+GDS identical by KLayout XOR and every extraction identical. The
 tables were written from the run's logs by ``python3
 mk/crossings_table.py build/crossings``. 69 of the 70 runs ended with exit
 code 0. The wakeup run at ff, 1.98 V, -40 C stopped with its own check:

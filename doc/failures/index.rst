@@ -58,3 +58,4 @@ figures of every row are those of the sign-off run in the README.
    layout_hpf_rails
    layout_hpf_c1_plates
    layout_hpf_junction_area
+   fault_build_assembly
