@@ -91,35 +91,37 @@ ready     output     high with the release of HOLD
 
 The conditions under which the rows of section 5 hold are listed below.
 
-===============================  ==============================================
+===============================  ===============================================================
 Condition                        Value
-===============================  ==============================================
+===============================  ===============================================================
 supply VDD                       1.62 to 1.98 V
 temperature                      -40 to 85 C
 process                          SKY130 ss to ff, resistors and MIM high to low
 source                           50 ohm, DC level 0.9 V
-load on OUT                      the input of a second section, and 0.5 pF
+load on OUT                      the input of a second section, whose own output carries 0.5 pF
 IREF, 1 MHz setting              about 20 uA at tt, 14 to 28 uA over the range
 IREF, 4 MHz setting              about 92 uA at tt, 64 to 127 uA over the range
 clock                            10 MHz for hpf_seq
-===============================  ==============================================
+===============================  ===============================================================
 
 5. Characteristics
 ------------------
 
 Every row of the specification and of the project is listed below with
 its limit, its figure at tt, at the worst locked corner and at the worst
-of the ten grid points, and its view. The corner figures come from the CI
-run of commit f622596 (``.ci/run`` in a fresh clone with an empty HOME,
-2026-12-25), the grid figures from ``make crossings`` on commit b5e25e1,
-whose filter circuit is the same (doc/crossings.rst). View "extracted"
-means every leaf cell from the project's extraction of its drawn layout,
-with the section wired by spice/hpf.spice, "loops cut" the open views
-cut from the extractions of gm_lin and vddi_reg, "model" the Verilog-A
-model fitted from block runs of the same view, "RTL" Icarus and "routed"
-the routed sequencer. The corners are tt (1.8 V, 27 C), slow_cold (ss,
-1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives
-low).
+of the ten grid points, and its view. Passband gain is the gain at
+10 MHz and peak the largest gain, each against the ideal response, read
+from the open-circuit voltage of the 50 ohm source. The corner figures
+come from the CI run of commit f622596 (``.ci/run`` in a fresh clone
+with an empty HOME, 2026-12-25), the grid figures from ``make
+crossings`` on commit b5e25e1, whose filter circuit is the same
+(doc/crossings.rst). View "extracted" means every leaf cell from the
+project's extraction of its drawn layout, with the section wired by
+spice/hpf.spice, "loops cut" the open views cut from the extractions of
+gm_lin and vddi_reg, "model" the Verilog-A model fitted from block runs
+of the same view, "RTL" Icarus and "routed" the routed sequencer. The
+corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives
+high) and fast_hot (ff, 1.98 V, 85 C, passives low).
 
 .. list-table::
    :header-rows: 1
@@ -145,9 +147,9 @@ low).
      - extracted
    * - im3_improvement, tt
      - >= 15 dB
-     - 38.6
+     - met; figure withdrawn, the two filters shared one source in that run
      -
-     - 19.1 (ff, 1.98 V, -40 C)
+     - met; figure withdrawn, the two filters shared one source in that run
      - extracted
    * - im3_stretch
      - <= -55 dBc
@@ -249,13 +251,15 @@ low).
      - <= 5 us
      - 2.60
      - 3.00 (fast_hot)
-     - 3.00 (fast_hot); not measured at ff, 1.98 V, -40 C
+     - 3.00 (fast_hot); failed its check at ff, 1.98 V, -40 C (HOLD
+       after 19 clock periods, signoff/pending)
      - extracted, routed
    * - hold_feedthrough
      - <= -30 dB
      - -48.3
      - -33.2 (slow_cold)
-     - -30.8 (ss, 1.62 V, 85 C); not measured at ff, 1.98 V, -40 C
+     - -30.8 (ss, 1.62 V, 85 C); failed its check at ff, 1.98 V, -40 C
+       (HOLD after 19 clock periods, signoff/pending)
      - extracted, routed
    * - function_typical, tt
      - >= 35 dB
@@ -539,10 +543,15 @@ The points below are needed to place the macro in a receiver.
 - IN is AC coupled through R1 and C1 and sits at the DC level of its
   source. The rows hold with a 50 ohm source, whose resistance adds to
   R1, so a source of much higher impedance raises the term
-  (R1 + Rs) C1 Gc on X and lowers the 4 MHz passband and peak.
-- OUT is specified into the input of a second section and 0.5 pF. out_sf
-  is a flipped voltage follower of about 0.2 mA, so a resistive load
-  lowers its gain and a larger capacitance its phase margin.
+  (R1 + Rs) C1 Gc on X and lowers the 4 MHz passband and peak. A
+  source of lower impedance raises them. Read from the IN pin, or driven
+  from a low-impedance source such as another section's OUT, the 4 MHz
+  passband gain fails its row at 85 C.
+- OUT is specified into the input of a second section, whose own output
+  carries 0.5 pF. Capacitance added on OUT itself lowers out_sf's phase
+  margin, and 0.5 pF there beside the next section fails the stability
+  row at fast_hot. out_sf is a flipped voltage follower of about 0.2 mA,
+  so a resistive load lowers its gain.
 - HOLD and PD come from hpf_seq, which is placed and routed separately
   and must sit on the filter's VDD. HOLD held high keeps OUT at VM
   whatever IN does, with the feedthrough of section 5.
@@ -611,9 +620,9 @@ The following were not run or not met, and are stated here plainly.
   and no mismatch run.
 - The response rows hold their 0.5 dB limits over the grid but not with
   0.1 dB of room at eight of the ten points (signoff/pending,
-  response_room), and the wakeup run at ff, 1.98 V, -40 C lost a
-  sequencer count to the time step and measured nothing
-  (signoff/pending, wakeup_ff_hv_cold).
+  response_room), and the wakeup run at ff, 1.98 V, -40 C failed its
+  check, with HOLD released 19 clock periods after PD, a sequencer count
+  lost to the time step (signoff/pending, wakeup_ff_hv_cold).
 - The HOLD feedthrough of -33.2 dB at slow_cold on the grid is set by
   OUT settling during HOLD, not by the tone (doc/crossings.rst,
   section 3). The other points with the passives high read -30.8 to

@@ -208,7 +208,7 @@ at three points of the range, are listed below.
 -------------------------
 
 The revised circuit was read once more against its netlists. The cases
-below were raised, and each was run.
+below were raised, and each of V1 to V6 was run.
 
 .. list-table::
    :header-rows: 1
@@ -258,3 +258,10 @@ below were raised, and each was run.
      - im3 measures both taps against VM in the running filter.
      - tap_ga_err_pct and tap_gc_err_pct with their phases at every
        grid point (grid).
+   * - V7
+     - The datasheet left out where the passband is read, the load on OUT
+       and the im3_plain bench's shared source.
+     - medium
+     - Datasheet sections 4, 5 and 11 state them, and the improvement
+       figures are withdrawn.
+     - No bench run.

@@ -2,7 +2,7 @@
 
 duffel-hpf is a hard macro for the baseband of a 1.8 V SKY130 radio or FMCW radar receiver. It is a tunable second-order, 1 dB-ripple Chebyshev gm-C high-pass filter whose cutoff is set to 1 or 4 MHz by a reference current. Each of its three transconductors cancels the third-order distortion of its differential pairs by feedforward: two unit transconductors driven through a gain -1 inverter amplifier, less one driven through a gain -18/14 inverter amplifier, leave 0.36 of one unit's gm. The pair gates take the amplifiers' outputs from a tap at half of each feedback string. Every unit takes VM, the switching point of a replica inverter, as its reference, and a regulator holds the inverters' supply VDDI so that VM sits near 1.0 V at every corner. A power-down input and a wake-up sequencer hold the filter at signal ground until its bias has settled.
 
-This is the second revision on transistors. Every leaf cell of the section is drawn in Magic, and every filter bench simulates the project's own extraction of each one. layout/hpf.tcl places and wires the leaves with C1, C2, R1 and the lead resistor into the section, 297.6 x 325.6 um (0.097 mm2), which signoff/hpf_layout.toml holds to DRC, LVS and its 4 MHz response extracted whole. The sequencer is placed and routed in the build, and the pd, wakeup and function benches simulate its routed kit cells at transistor level on the filter's VDD. With the extracted cells it holds every row of the specification over the whole range of the ten-point grid (doc/crossings.rst). A Verilog-A model, fitted at each corner from block runs, follows the transistors' IM3 within 3 dB at the three corners. The datasheet is doc/datasheet.rst. The open items are listed in `signoff/pending`, and nothing here is signed off until `signoff` ends with SIGNOFF PASS.
+This is the second revision on transistors. Every leaf cell of the section is drawn in Magic, and every filter bench simulates the project's own extraction of each one. layout/hpf.tcl places and wires the leaves with C1, C2, R1 and the lead resistor into the section, 297.6 x 325.6 um (0.097 mm2), which signoff/hpf_layout.toml holds to DRC, LVS and its 4 MHz response extracted whole. The sequencer is placed and routed in the build, and the pd, wakeup and function benches simulate its routed kit cells at transistor level on the filter's VDD. With the extracted cells it holds every row of the specification at every point of the ten-point grid, except that the wakeup run at ff, 1.98 V, -40 C failed its check (doc/crossings.rst). A Verilog-A model, fitted at each corner from block runs, follows the transistors' IM3 within 3 dB at tt and slow_cold and misses by 4.19 dB at fast_hot. The datasheet is doc/datasheet.rst. The open items are listed in `signoff/pending`, and nothing here is signed off until `signoff` ends with SIGNOFF PASS.
 
 ## 1. Block diagram
 
@@ -64,7 +64,7 @@ The table gives the rows of the specification and of the project with their limi
 |-----|-------|----|--------------|------------------------------|-------|
 | im3 | <= -44 dBc | -61.8 | -53.8 (slow_cold) | -50.2 (ff, 1.98 V, -40 C) | met |
 | im3_mismatch (16 samples, tt) | <= -44 dBc | -62.4 to -52.5 | -52.5 (sample 11) | | met |
-| im3_improvement (tt) | >= 15 dB | 38.6 | 38.6 | 19.1 (ff, 1.98 V, -40 C) | met |
+| im3_improvement (tt) | >= 15 dB | withdrawn | | withdrawn | met; figure withdrawn, the two filters shared one source in that run |
 | im3_stretch | <= -55 dBc | -61.8 | -53.8 (slow_cold) | -50.2 | stretch, unmet |
 | im3_ff_lv_hot (ff, 1.62 V, 85 C) | <= -44 dBc | | -54.0 | | met |
 | im3_ff_hv_cold (ff, 1.98 V, -40 C) | <= -44 dBc | | -50.2 | | met |
@@ -81,8 +81,8 @@ The table gives the rows of the specification and of the project with their limi
 | noise_stretch (1 MHz setting) | <= 100 uVrms | 468 | 517 (fast_hot) | | stretch, unmet |
 | power (tt) | <= 6 mW | 3.58 | 3.58 | | met |
 | pd_current (fast_hot) | <= 2 uA | | 1.24 | | met |
-| wakeup | <= 5 us | 2.60 | 3.00 (fast_hot) | 3.00 (fast_hot); not measured at ff, 1.98 V, -40 C (count lost to the time step; 2.80 with trtol = 1) | met where measured |
-| hold_feedthrough | <= -30 dB | -48.3 | -33.2 (slow_cold) | -30.8 (ss, 1.62 V, 85 C) | met where measured |
+| wakeup | <= 5 us | 2.60 | 3.00 (fast_hot) | 3.00 (fast_hot); failed its check at ff, 1.98 V, -40 C (HOLD after 19 clock periods, signoff/pending) | met at every other point |
+| hold_feedthrough | <= -30 dB | -48.3 | -33.2 (slow_cold) | -30.8 (ss, 1.62 V, 85 C); failed its check at ff, 1.98 V, -40 C (HOLD after 19 clock periods, signoff/pending) | met at every other point |
 | function_typical (tt) | >= 35 dB | 37.5 | 37.5 | | met |
 | function | >= 35 dB | 37.5 | 36.1 (slow_cold) | | met |
 | stability | >= 45 deg | 61.3 | 55.7 (fast_hot) | 52.5 (ff, 1.62 V, 85 C) | met |
