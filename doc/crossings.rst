@@ -87,22 +87,24 @@ The figures below come from ``make crossings`` on commit b5e25e1, in a
 fresh clone, with every leaf cell from the project's extraction of its
 drawn layout (doc/layout.rst) and the section wired by spice/hpf.spice,
 from 06:01 to 07:40 UTC with five and then seven runs at a time. The
-commits after b5e25e1 change no simulated netlist: the schematics of
-bias, out_sf and out_hold took their drawn resistor units, which the
-benches do not read, and the layout scripts were reorganized with every
-GDS identical by KLayout XOR and every extraction identical. The
-tables were written from the run's logs by ``python3
+commits after b5e25e1 change no simulated circuit: the schematics of bias,
+out_sf and out_hold took their drawn resistor units, which the benches do
+not read, and the layout scripts were reorganized with every GDS identical
+by KLayout XOR. The leaves' extractions and the bench views built from
+them on b5e25e1 and on f2d26cc hold the same lines, in another order in
+nine of the eleven files (compared sorted, with element numbers set
+aside). The tables were written from the run's logs by ``python3
 mk/crossings_table.py build/crossings``, except the improvement column
 (section 2.1). 69 of the 70 runs ended with exit code 0. The wakeup run at
 ff, 1.98 V, -40 C failed its own check: the co-simulated sequencer
 released HOLD 19 clock periods after PD, one count short, which is the
 time-step hazard of the design failure note "Sequencer count lost to the
-time step", so wakeup and hold_feedthrough failed there (section 3).
-Every other row held at every point.
-The only other misses are of the stretch row im3_stretch (-55 dBc), at
-ff_hv_cold, ss_cold_plow, ff_lv_cold, slow_cold and ff_lv_hot. signoff
-labels these figures "on the schematic", because the configuration's kind
-judges no layout; the cells in the runs are the extracted ones.
+time step", so wakeup and hold_feedthrough failed there (section 3). Every
+other row held at every point. The only other misses are of the stretch
+row im3_stretch (-55 dBc), at ff_hv_cold, ss_cold_plow, ff_lv_cold,
+slow_cold and ff_lv_hot. signoff labels these figures "on the schematic",
+because the configuration's kind judges no layout; the cells in the runs
+are the extracted ones.
 
 2.1 Linearity
 ~~~~~~~~~~~~~

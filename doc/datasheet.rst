@@ -546,12 +546,16 @@ The points below are needed to place the macro in a receiver.
   (R1 + Rs) C1 Gc on X and lowers the 4 MHz passband and peak. A
   source of lower impedance raises them. Read from the IN pin, or driven
   from a low-impedance source such as another section's OUT, the 4 MHz
-  passband gain fails its row at 85 C.
+  passband gain fails its row at 85 C, by up to +0.598 dB at ss, 1.62 V
+  (tune bench from 1 mohm, extracted, design failure note "4 MHz
+  passband from a low-impedance source").
 - OUT is specified into the input of a second section, whose own output
   carries 0.5 pF. Capacitance added on OUT itself lowers out_sf's phase
   margin, and 0.5 pF there beside the next section fails the stability
-  row at fast_hot. out_sf is a flipped voltage follower of about 0.2 mA,
-  so a resistive load lowers its gain.
+  row at fast_hot, 44.6 degrees (stability bench, extracted, design
+  failure note "out_sf margin with capacitance on OUT"). out_sf is a
+  flipped voltage follower of about 0.2 mA, so a resistive load lowers
+  its gain.
 - HOLD and PD come from hpf_seq, which is placed and routed separately
   and must sit on the filter's VDD. HOLD held high keeps OUT at VM
   whatever IN does, with the feedthrough of section 5.
@@ -636,5 +640,8 @@ The following were not run or not met, and are stated here plainly.
 - VM carries more of each tone than its budget at tt and at four grid
   points (signoff/pending, vm_tone), while IM3 holds there.
 - The stretch rows im3_stretch and noise_stretch are not met.
+- Driven from a low-impedance source, or with 0.5 pF on OUT itself, the
+  section misses the gain_4mhz and stability rows at 85 C (section 11,
+  signoff/pending).
 - The model leaves out VM's tone and the units' even-order charging, and
   does not follow the transistors' second-order products (section 10).

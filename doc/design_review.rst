@@ -208,7 +208,7 @@ at three points of the range, are listed below.
 -------------------------
 
 The revised circuit was read once more against its netlists. The cases
-below were raised, and each of V1 to V6 was run.
+below were raised, and each was run.
 
 .. list-table::
    :header-rows: 1
@@ -259,9 +259,10 @@ below were raised, and each of V1 to V6 was run.
      - tap_ga_err_pct and tap_gc_err_pct with their phases at every
        grid point (grid).
    * - V7
-     - The datasheet left out where the passband is read, the load on OUT
-       and the im3_plain bench's shared source.
+     - The datasheet omitted the passband's reading point, the OUT load
+       and im3_plain's shared source.
      - medium
-     - Datasheet sections 4, 5 and 11 state them, and the improvement
-       figures are withdrawn.
-     - No bench run.
+     - Datasheet sections 4, 5 and 11 state them. Improvement figures
+       withdrawn.
+     - tune from 1 mohm and stability with 0.5 pF on OUT miss at 85 C
+       (failure notes, pending).

@@ -59,3 +59,5 @@ figures of every row are those of the sign-off run in the README.
    layout_hpf_c1_plates
    layout_hpf_junction_area
    fault_build_assembly
+   low_source_impedance
+   out_capacitance
